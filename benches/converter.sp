@@ -1,0 +1,64 @@
+sigstep converter: power-up from discharged capacitors, calibration, dc inputs beside stage-1 decisions
+.param inputs=4
+.csparam inputs_count={inputs}
+
+.include $ROOT/spice/sigstep.spice
+.include $ROOT/benches/fixture.spice
+
+* differential inputs around 0.25 V, one per conversion after calibration
+* codes 163, 413, 643, 861 (and 77, 323, 525, 963 with inputs=8), three counts beside a stage-1 decision
+.param q=0.9473m t0=6.82u
+.func vd(code) {(code - 512)*q}
+vinp_src vinp_s 0 pwl(0 0.25 {t0} 0.25
++ {t0+1n} {0.25+vd(163)/2} {t0+1u} {0.25+vd(163)/2} {t0+1u+1n} {0.25+vd(413)/2}
++ {t0+2u} {0.25+vd(413)/2} {t0+2u+1n} {0.25+vd(643)/2} {t0+3u} {0.25+vd(643)/2}
++ {t0+3u+1n} {0.25+vd(861)/2} {t0+4u} {0.25+vd(861)/2} {t0+4u+1n} {0.25+vd(77)/2}
++ {t0+5u} {0.25+vd(77)/2} {t0+5u+1n} {0.25+vd(323)/2} {t0+6u} {0.25+vd(323)/2}
++ {t0+6u+1n} {0.25+vd(525)/2} {t0+7u} {0.25+vd(525)/2} {t0+7u+1n} {0.25+vd(963)/2})
+vinn_src vinn_s 0 pwl(0 0.25 {t0} 0.25
++ {t0+1n} {0.25-vd(163)/2} {t0+1u} {0.25-vd(163)/2} {t0+1u+1n} {0.25-vd(413)/2}
++ {t0+2u} {0.25-vd(413)/2} {t0+2u+1n} {0.25-vd(643)/2} {t0+3u} {0.25-vd(643)/2}
++ {t0+3u+1n} {0.25-vd(861)/2} {t0+4u} {0.25-vd(861)/2} {t0+4u+1n} {0.25-vd(77)/2}
++ {t0+5u} {0.25-vd(77)/2} {t0+5u+1n} {0.25-vd(323)/2} {t0+6u} {0.25-vd(323)/2}
++ {t0+6u+1n} {0.25-vd(525)/2} {t0+7u} {0.25-vd(525)/2} {t0+7u+1n} {0.25-vd(963)/2})
+rinp vinp_s vinp 50
+rinn vinn_s vinn 50
+
+* stage-1 dac reference for the code slope: samples +-0.2 V, then steps the 32-unit cap
+vrs_src rsmp_s 0 pwl(0 0 300n 0 300.2n {vdd} 400n {vdd} 400.2n 0 600n 0 600.2n {vdd} 700n {vdd} 700.2n 0)
+xrsmp rsmp_s vssd vssd vddd vddd rsmp sky130_fd_sc_hd__buf_2
+xrsmpb rsmp_s vssd vssd vddd vddd rsmpb sky130_fd_sc_hd__inv_2
+vrh_src rhi_s 0 pwl(0 0 900n 0 900.2n {vdd})
+xrdrv rhi_s vssd rm5 rh5 rl5 vddd vssd swdrv
+vrip rip_s 0 pwl(0 0.35 500n 0.35 501n 0.15)
+vrin rin_s 0 pwl(0 0.15 500n 0.15 501n 0.35)
+rrip rip_s rip 50
+rrin rin_s rin 50
+xref rip rin rtp rtn vrefp vcm vrefn rsmp rsmpb vssd
++ vddd rm5 vddd vddd vddd vddd vddd vssd rh5 vssd vssd vssd vssd vssd vssd rl5 vssd vssd vssd vssd vssd
++ vdda vssa cdac1
+xrcmp rtp rtn vssd rcmpp rcmpn vdda vssa comparator
+
+.control
+set wr_singlescale
+set wr_vecnames
+option noinit
+save v(dvalid) v(cal_busy) v(xadc.s1_smp) v(vinp) v(vinn) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5)
++ v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(rtp) v(rtn) v(vrefp) v(vrefn)
+let stop = 6.9u + inputs_count * 1u
+tran 0.5n $&stop 0 2n uic
+meas tran sampled_hi find v(rtp)-v(rtn) at=480n
+meas tran sampled_lo find v(rtp)-v(rtn) at=880n
+meas tran stepped find v(rtp)-v(rtn) at=1000n
+meas tran span find v(vrefp)-v(vrefn) at=1000n
+* codes per volt: 256 codes for the 32-unit step, times the sampling gain
+let sampling_gain = (sampled_hi - sampled_lo) / 0.4
+let dac_slope = sampling_gain * 256 / (stepped - sampled_lo)
+echo "dac_slope = $&dac_slope"
+echo "sampling_gain = $&sampling_gain"
+let vin = v(vinp) - v(vinn)
+let s1_smp = v(xadc.s1_smp)
+wrdata converter.txt v(dvalid) v(cal_busy) s1_smp vin v(dout9) v(dout8) v(dout7) v(dout6) v(dout5)
++ v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
+.endc
+.end

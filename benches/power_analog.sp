@@ -1,0 +1,31 @@
+sigstep analog supply power over two normal conversions
+
+.include $ROOT/spice/sigstep.spice
+.include $ROOT/benches/fixture.spice
+
+* input a quarter of full scale above mid-scale
+vinp_src vinp_s 0 0.3125
+rinp vinp_s vinp 50
+vinn_src vinn_s 0 0.1875
+rinn vinn_s vinn 50
+
+.csparam supply={vdd}
+.control
+option noinit
+save vdda_src#branch vddd_src#branch vrefp_src#branch vcm_src#branch vrefn_src#branch
+tran 0.5n 3.6u 0 2n uic
+* conversions 1 and 2 after reset, before calibration starts
+meas tran analog_a avg vdda_src#branch from=1.57u to=3.57u
+meas tran analog_d avg vddd_src#branch from=1.57u to=3.57u
+meas tran refp avg vrefp_src#branch from=1.57u to=3.57u
+meas tran refcm avg vcm_src#branch from=1.57u to=3.57u
+let analog_uw = -(analog_a + analog_d) * supply * 1e6
+let vdda_uw = -analog_a * supply * 1e6
+let vddd_uw = -analog_d * supply * 1e6
+let ref_uw = -(refp * 0.5 + refcm * 0.25) * 1e6
+echo "analog_uw = $&analog_uw"
+echo "vdda_uw = $&vdda_uw"
+echo "drivers_uw = $&vddd_uw"
+echo "ref_uw = $&ref_uw"
+.endc
+.end

@@ -1,0 +1,141 @@
+Design review
+=============
+
+The plan was reviewed twice before design work, by reviewers who saw only the
+requirements and the plan. Each finding below was shown with a failing case
+worked by hand. The first review's fixes are part of the architecture. The
+second review's cases were then checked against the design as built.
+"Covered by" names the bench, row or run that shows the case, and "open" means
+that the part which would show it is not built yet and is listed in
+``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At r = 1.25 one stage-2 count is 3.1 mV, so only 12.5 mV is left for
+       offsets. A 3-sigma comparator offset clips D+, the delta reads 2 or 3
+       counts low and the residual reaches +2.7% to +4.9% with no flag.
+     - serious
+     - Offsets budgeted at r = 1.25 (comparator sigma 2.5 mV). CAL_RANGE is
+       also raised when D+ or D- is an end code.
+     - gain_residual rows, controller range flag (logic bench, open)
+   * - R2
+     - The delta is the difference of two rounded codes, so its error nears
+       one count. At r = 1.094 opposite roundings choose code 6 and leave
+       -2.34% without noise.
+     - serious
+     - Steps of 1.7% to 2.3%, five repeated half-LSB comparisons under a
+       majority vote, a table from extracted values. Fallback: an eighth
+       comparison at 0.25 q.
+     - gain_residual, gain_residual_mismatch, dnl (model, open)
+   * - R3
+     - Stage-1 steps are attenuated by a1, so codes reach 1023 before 0.5 V
+       and a full-scale sine clips.
+     - serious
+     - Full scale defined by the DAC span. Codes scored against a line.
+     - converter bench (function_typical, function_corners)
+   * - R4
+     - Offset storage in unity gain puts the PMOS inputs at 0.5 V, where a
+       long pair pushes the tail into triode at ss, 1.62 V, 0 C.
+     - serious
+     - Input pair L at most 0.2 um, uncascoded tail with at least 0.15 V of
+       Vds in reset.
+     - amplifier bench prints the tail Vds at every corner
+   * - R5
+     - At power-up the CMFB capacitors are empty, so the first measurement
+       runs with the OTA output near 0.66 V and reads a wrong delta.
+     - serious
+     - CMFB capacitors precharged while RST_N is low, four conversions before
+       the measurement.
+     - converter bench, which starts from discharged capacitors
+   * - R6
+     - A table clamped at codes 3 and 11 gives -3.9% at delta 65.
+     - minor
+     - Table for deltas 64 to 88, covering all 16 codes.
+     - controller table generator (logic bench, open)
+   * - R7
+     - FORCE_EN toggling during stage-2 comparisons reconnects a drifted
+       calibration plate, moving the held top plate by about 18 counts.
+     - minor
+     - The applied code is registered and changes only while stage 2 tracks.
+     - controller (logic bench, open)
+   * - R8
+     - d_cosim draws no supply current, so a power figure from the core deck
+       leaves the controller out.
+     - serious
+     - Power is a command bench: core deck plus a gate-level controller deck.
+     - power
+   * - R9
+     - Ungated clock pins of 61 flip-flops alone draw 57 uW.
+     - serious
+     - Register banks clocked through the kit's clock-gating cell.
+     - power
+   * - R10
+     - 2.5 um stage-1 units give a major-carry DNL of 0.45 LSB at the 90th
+       percentile of 20 draws.
+     - serious
+     - Stage-1 unit of 4 x 4 um.
+     - dnl (model, open)
+   * - R11
+     - The long runs add up to more than 120 minutes of CI.
+     - serious
+     - Short calibration deck, four converter inputs in CI, faults on short
+       benches.
+     - CPU times recorded in the README
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Offset stored on Cf alone is undone when the stage-1 top plates join the
+       summing node, because the OTA then pulls them to its offset as well.
+       The output error stays near 4.1 Vos, so 5 mV of offset at r = 1.25
+       pushes the measurement residue past the stage-2 range.
+     - serious
+     - Input-offset storage: a capacitor Cos in series with each OTA input,
+       charged in unity-gain reset while the summing node is held at VCM. The
+       offset then reaches the output once, not amplified.
+     - amplifier bench. A mismatch run of the amplifier bench is still open
+   * - S2
+     - The mapping table assumed a fixed N, but the top-plate capacitance N is
+       what moves r. At r = 1.249 a delta of 79 selects code 11 and leaves
+       +3.8%.
+     - serious
+     - The table takes N proportional to the measured ratio,
+       k = (N0 / r0)(delta / 64 - 1), with N0 and r0 from the typical design.
+     - rtl/caltable.py, gain_residual at every corner
+   * - S3
+     - Stability was checked only in amplify. In unity-gain reset the feedback
+       factor is near 1, the crossover rises about four times, and the margin
+       can fall to 45 degrees while both rows pass.
+     - serious
+     - The stability bench also breaks both loops in the reset configuration,
+       and each phase-margin row takes the lower margin of the two.
+     - phase_margin, cm_phase_margin
+   * - S4
+     - A line fitted in gain and offset through four points absorbs a 16 LSB
+       jump at mid-scale as a 3% gain error.
+     - serious
+     - Only the offset is fitted. The slope comes from a cdac1 instance in the
+       same converter run, which samples two known inputs through its switches
+       and steps its 32-unit capacitor.
+     - function_typical, function_corners, tests/test_converter_post.py

@@ -1,0 +1,98 @@
+#!/usr/bin/env python3
+"""Residual inter-stage gain after self-calibration, from the calibration bench's node voltages.
+
+The two measurement cycles leave the stage-2 top plates at plus and minus one stage-1 LSB
+times the residue gain. The first 8 q step of the next conversion, taken with the applied
+code, gives the stage-2 count. Their ratio over 16 is the calibrated gain ratio. The
+stage-2 decisions of the measurement cycles are decoded again to give the delta code.
+"""
+import os
+import sys
+from pathlib import Path
+
+from waveform import ScoreError, falling_edges, read_table, rising_edges, value_at
+
+COLUMNS = ["time", "clk", "s2_trk", "cmp2", "cal_busy", "cal3", "cal2", "cal1", "cal0", "top2"]
+HOLD_DELAY = 15e-9  # after tracking ends, before the first evaluation
+STEP_DELAY = 20e-9  # after a clock edge, while the comparator is in reset
+DECISIONS = 11  # six comparisons, then the half-LSB one five times
+
+
+def half_lsb_code(table, track_end, period, level):
+    """Dh = 2 D2 + b7, from the comparator output just before each registering edge."""
+    bits = []
+    for index in range(1, DECISIONS + 1):
+        when = track_end + index * period - 2e-9
+        bits.append(1 if value_at(table["time"], table["cmp2"], when) >= level else 0)
+    d2 = 16 * bits[0] + 16 * bits[1] + 8 * bits[2] + 4 * bits[3] + 2 * bits[4] + bits[5]
+    majority = 1 if sum(bits[6:]) >= 3 else 0
+    return 2 * d2 + majority
+
+
+def evaluate(table, swing):
+    level = swing / 2
+    times = table["time"]
+    edges = rising_edges(times, table["clk"], level)
+    if len(edges) < 3:
+        raise ScoreError("the clock does not run")
+    period = (edges[-1] - edges[0]) / (len(edges) - 1)
+
+    busy_end = falling_edges(times, table["cal_busy"], level)
+    if not busy_end:
+        raise ScoreError("calibration never finished (cal_busy did not fall)")
+    track_ends = falling_edges(times, table["s2_trk"], level)
+    before = [edge for edge in track_ends if edge < busy_end[0]]
+    after = [edge for edge in track_ends if edge > busy_end[0]]
+    if len(before) < 2:
+        raise ScoreError("fewer than two measurement cycles before the code was applied")
+    if not after:
+        raise ScoreError("no conversion after the code was applied")
+    plus_end, minus_end, converted_end = before[-2], before[-1], after[0]
+
+    plus = value_at(times, table["top2"], plus_end + HOLD_DELAY)
+    minus = value_at(times, table["top2"], minus_end + HOLD_DELAY)
+    residue = (plus - minus) / 2
+    first = value_at(times, table["top2"], converted_end + STEP_DELAY)
+    second = value_at(times, table["top2"], converted_end + period + STEP_DELAY)
+    step = abs(second - first) / 8
+    if residue <= 0 or step <= 0:
+        raise ScoreError(f"no usable residue ({residue:.4g} V) or step ({step:.4g} V)")
+    ratio = residue / (16 * step)
+
+    delta = half_lsb_code(table, plus_end, period, level) - half_lsb_code(table, minus_end, period, level)
+    code = 0
+    for bit in (3, 2, 1, 0):
+        code = 2 * code + (1 if value_at(times, table[f"cal{bit}"], busy_end[0] + period) >= level else 0)
+    return {
+        "gain_error_pct": (ratio - 1) * 100,
+        "ratio": ratio,
+        "delta": delta,
+        "code": code,
+        "residue_mv": residue * 1e3,
+        "step_mv": step * 1e3,
+    }
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    folder = Path(argv[0] if argv else os.environ.get("SIGNOFF_DIR", ""))
+    if not str(folder) or not folder.is_dir():
+        print("calibration_post: no run folder (give one or set SIGNOFF_DIR)", file=sys.stderr)
+        return 2
+    try:
+        swing = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+        figures = evaluate(read_table(folder / "calibration.txt", COLUMNS), swing)
+    except (ScoreError, ValueError) as error:
+        print(f"calibration_post: {error}", file=sys.stderr)
+        return 1
+    print(f"gain_error_pct = {figures['gain_error_pct']:.3f}")
+    print(f"ratio = {figures['ratio']:.4f}")
+    print(f"delta = {figures['delta']}")
+    print(f"code = {figures['code']}")
+    print(f"residue_mv = {figures['residue_mv']:.3f}")
+    print(f"step_mv = {figures['step_mv']:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

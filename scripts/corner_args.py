@@ -1,0 +1,39 @@
+#!/usr/bin/env python3
+"""Check make sim's CORNER, VDD and TEMP and print the matching signoff sim options."""
+import argparse
+import sys
+
+CORNERS = ("tt", "ss", "ff")
+VDD_RANGE = (1.62, 1.98)
+TEMP_RANGE = (0.0, 110.0)
+
+
+def number(text, name, low, high):
+    try:
+        value = float(text)
+    except ValueError:
+        raise SystemExit(f"make sim: {name}={text} is not a number") from None
+    if not low <= value <= high:
+        raise SystemExit(f"make sim: {name}={text} lies outside {low:g} to {high:g}, the specified range")
+    return value
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", required=True)
+    parser.add_argument("--vdd", default="")
+    parser.add_argument("--temp", default="")
+    args = parser.parse_args(argv)
+    if args.corner not in CORNERS:
+        raise SystemExit(f"make sim: CORNER={args.corner} is not a corner; use one of {', '.join(CORNERS)}")
+    options = ["--corner", args.corner]
+    if args.vdd:
+        options += ["--at", f"vdd={number(args.vdd, 'VDD', *VDD_RANGE):g}"]
+    if args.temp:
+        options += ["--at", f"temp={number(args.temp, 'TEMP', *TEMP_RANGE):g}"]
+    print(" ".join(options))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
