@@ -9,6 +9,9 @@ rinp vinp_s vinp 50
 vinn_src vinn_s 0 0.25
 rinn vinn_s vinn 50
 
+* klu: about twice as fast as sparse on this deck, and no .noise runs here
+.option klu
+
 .control
 set wr_singlescale
 set wr_vecnames

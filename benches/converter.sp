@@ -7,7 +7,7 @@ sigstep converter: power-up from discharged capacitors, calibration, dc inputs b
 
 * differential inputs around 0.25 V, one per conversion after calibration
 * codes 163, 413, 643, 861 (and 77, 323, 525, 963 with inputs=8), three counts beside a stage-1 decision
-.param q=0.9473m t0=6.82u
+.param q=0.9473m t0=6.2u
 .func vd(code) {(code - 512)*q}
 vinp_src vinp_s 0 pwl(0 0.25 {t0} 0.25
 + {t0+1n} {0.25+vd(163)/2} {t0+1u} {0.25+vd(163)/2} {t0+1u+1n} {0.25+vd(413)/2}
@@ -39,18 +39,21 @@ xref rip rin rtp rtn vrefp vcm vrefn rsmp rsmpb vssd
 + vdda vssa cdac1
 xrcmp rtp rtn vssd rcmpp rcmpn vdda vssa comparator
 
+* klu: about twice as fast as sparse on this deck, and no .noise runs here
+.option klu
+
 .control
 set wr_singlescale
 set wr_vecnames
 option noinit
 save v(dvalid) v(cal_busy) v(xadc.s1_smp) v(vinp) v(vinn) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5)
-+ v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(rtp) v(rtn) v(vrefp) v(vrefn)
-let stop = 6.9u + inputs_count * 1u
++ v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(rtp) v(rtn)
+let stop = 6.6u + inputs_count * 1u
 tran 0.5n $&stop 0 2n uic
-meas tran sampled_hi find v(rtp)-v(rtn) at=480n
-meas tran sampled_lo find v(rtp)-v(rtn) at=880n
-meas tran stepped find v(rtp)-v(rtn) at=1000n
-meas tran span find v(vrefp)-v(vrefn) at=1000n
+let reference_top = v(rtp) - v(rtn)
+meas tran sampled_hi find reference_top at=480n
+meas tran sampled_lo find reference_top at=880n
+meas tran stepped find reference_top at=1000n
 * codes per volt: 256 codes for the 32-unit step, times the sampling gain
 let sampling_gain = (sampled_hi - sampled_lo) / 0.4
 let dac_slope = sampling_gain * 256 / (stepped - sampled_lo)

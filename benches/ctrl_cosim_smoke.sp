@@ -5,7 +5,7 @@ sigstep controller co-simulation smoke test
 vddd vddd 0 {vdd}
 vssd vssd 0 0
 
-* clock and reset
+* clock and reset, through 50 ohm as from a gate
 vclk clk_source 0 pulse(0 {vdd} 20n 100p 100p 24.9n 50n)
 rclk clk_source clk 50
 vrst rst_source 0 pwl(0 0 160n 0 160.1n {vdd})

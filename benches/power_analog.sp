@@ -10,6 +10,9 @@ vinn_src vinn_s 0 0.1875
 rinn vinn_s vinn 50
 
 .csparam supply={vdd}
+* klu: about twice as fast as sparse on this deck, and no .noise runs here
+.option klu
+
 .control
 option noinit
 save vdda_src#branch vddd_src#branch vrefp_src#branch vcm_src#branch vrefn_src#branch

@@ -1,14 +1,14 @@
 sigstep controller gate-level supply power over one conversion
 
 .include $ROOT/build/rtl/sigstep_ctrl_gl.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * the controller alone on vddd, its loads on vload
 vddd vddd 0 {vdd}
 vssd vssd 0 0
 vload vload 0 {vdd}
 
-* 20 MHz clock, rising at 20 ns + n 50 ns
+* 20 MHz clock, rising at 20 ns + n 50 ns. Every input is driven through 50 ohm, about
+* the output resistance of the gate that would drive it.
 vclk clk_source 0 pulse(0 {vdd} 20n 100p 100p 24.9n 50n)
 rclk clk_source clk 50
 

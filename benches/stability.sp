@@ -39,17 +39,18 @@ vphi2 phi2in 0 0
 xphi2 phi2in vssa vssa vdda vdda phi2 sky130_fd_sc_hd__inv_1
 xphi2b phi2 vssa vssa vdda vdda phi2b sky130_fd_sc_hd__inv_1
 
-* stage 1 with every bottom plate at vcm, amplifier, stage 2 tracking
+* stage 1 with every bottom plate at vcm, amplifier, stage 2 tracking, both comparators
 xdac1 vcm vcm xp xn vrefp vcm vrefn low high low
 + high high high high high high high low low low low low low low low low low low low low low
 + vdda vssa cdac1
+xcmp1 xp xn low cmp1p cmp1n vdda vssa comparator
 xbias ibias vbp vbpc vbn vbnc vdda vssa bias
 xota xp xn outp outn amp ampb orst orstb phi1 phi1b phi2 phi2b low high vcm vrefp
 + vbp vbpc vbn vbnc vdda vssa ota
 xdac2 outp outn tp2 tn2 vrefp vcm vrefn trk trkb
 + high high high high high high low low low low low low low low low low low low
 + high high high high vdda vssa cdac2
-xcmp tp2 tn2 low cmpp cmpn vdda vssa comparator
+xcmp2 tp2 tn2 low cmp2p cmp2n vdda vssa comparator
 
 * current injection of the loop probes
 iinjp 0 outp dc 0 ac 0
@@ -71,7 +72,9 @@ set supply = "$&supply"
 * (Middlebrook's voltage and current injection, driven differentially or in common).
 * Configuration 0 is amplify, 1 and 2 are reset with the cmfb held in phase 1 and phase 2.
 * Amplify holds the cmfb sampling caps off the outputs, so one phase serves there. The
-* operating point puts the output common mode at the trim gate voltage, within 60 mV of vcmo.
+* operating point puts the output common mode at the trim gate voltage (0.45 to 0.56 V),
+* not at vcmo plus the small offset it has in use. That moves the margins by 3 degrees and
+* the gain by 2 dB at most.
 foreach config 0 1 2
   if $config = 0
     alter vamp dc = 0

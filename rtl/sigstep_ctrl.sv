@@ -37,34 +37,25 @@ module sigstep_ctrl (
   localparam logic [2:0] WARMUP      = 3'd4;
   localparam int         OFFSET_K    = 16;
 
-  // reset and input synchronisers
+  // synchronisers
   logic [1:0] reset_pipe;
   logic       reset_n;
-
-  always_ff @(posedge CLK or negedge RST_N)
-    if (!RST_N) reset_pipe <= 2'b00;
-    else        reset_pipe <= {reset_pipe[0], 1'b1};
-
-  assign reset_n = reset_pipe[1];
-
   logic [2:0] request_pipe;
   logic [1:0] test_pipe;
   logic       request_edge;
   logic       test_sync;
 
+  assign reset_n = reset_pipe[1];
+
+  // a request pulse can come in any cycle, so only this synchroniser runs on CLK
   always_ff @(posedge CLK or negedge reset_n)
-    if (!reset_n) begin
-      request_pipe <= 3'b000;
-      test_pipe    <= 2'b00;
-    end else begin
-      request_pipe <= {request_pipe[1:0], CAL_REQ};
-      test_pipe    <= {test_pipe[0], TEST};
-    end
+    if (!reset_n) request_pipe <= 3'b000;
+    else          request_pipe <= {request_pipe[1:0], CAL_REQ};
 
   assign request_edge = request_pipe[1] & ~request_pipe[2];
   assign test_sync    = test_pipe[1];
 
-  // slot state, held in the calibration bank
+  // slot state, held in the control bank
   logic [1:0] slot;
   logic [1:0] slot_next;
   logic [2:0] warmup;
@@ -95,8 +86,43 @@ module sigstep_ctrl (
     if (!reset_n) cycle <= LAST_CYCLE;
     else          cycle <= cycle_next;
 
-  // phase outputs
-  always_ff @(posedge CLK or negedge reset_n)
+  // gated clocks, one a bank
+  logic phase_enable;
+  logic stage1_enable;
+  logic stage2_enable;
+  logic control_enable;
+  logic result_enable;
+  logic phase_clock;
+  logic stage1_clock;
+  logic stage2_clock;
+  logic control_clock;
+  logic result_clock;
+
+  assign phase_enable   = boundary
+                        | (!measuring && (cycle == 5'd1 || cycle == 5'd7 || cycle == 5'd10
+                                          || cycle == 5'd11 || cycle == 5'd16))
+                        | (measuring && (cycle == 5'd1 || cycle == 5'd2 || cycle == 5'd5
+                                         || cycle == 5'd6 || cycle == 5'd16));
+  assign stage1_enable  = boundary
+                        | (!measuring && cycle >= 5'd2 && cycle <= 5'd7)
+                        | (measuring && cycle == 5'd2);
+  assign stage2_enable  = boundary
+                        | (!measuring && cycle >= 5'd11 && cycle <= 5'd16)
+                        | (measuring && cycle >= 5'd6 && cycle <= 5'd16);
+  assign control_enable = boundary | request_edge
+                        | (!measuring && cycle == 5'd7)
+                        | (measuring && cycle == 5'd2)
+                        | (slot == SLOT_MINUS && cycle == 5'd17);
+  assign result_enable  = cycle == 5'd17 || cycle == 5'd18;
+
+  sigstep_clkgate phase_gate   (.CLK(CLK), .GATE(phase_enable),   .GCLK(phase_clock));
+  sigstep_clkgate stage1_gate  (.CLK(CLK), .GATE(stage1_enable),  .GCLK(stage1_clock));
+  sigstep_clkgate stage2_gate  (.CLK(CLK), .GATE(stage2_enable),  .GCLK(stage2_clock));
+  sigstep_clkgate control_gate (.CLK(CLK), .GATE(control_enable), .GCLK(control_clock));
+  sigstep_clkgate result_gate  (.CLK(CLK), .GATE(result_enable),  .GCLK(result_clock));
+
+  // phase outputs, clocked in the cycles before they change
+  always_ff @(posedge phase_clock or negedge reset_n)
     if (!reset_n) begin
       S1_SMP  <= 1'b0;
       S1_RST  <= 1'b0;
@@ -122,29 +148,6 @@ module sigstep_ctrl (
       ORST    <= !(cycle_next >= 5'd8 && cycle_next <= 5'd11);
       CMP2_EN <= cycle_next >= 5'd11 && cycle_next <= 5'd16;
     end
-
-  // gated clocks, one a bank
-  logic stage1_enable;
-  logic stage2_enable;
-  logic cal_enable;
-  logic stage1_clock;
-  logic stage2_clock;
-  logic cal_clock;
-
-  assign stage1_enable = boundary
-                       | (!measuring && cycle >= 5'd2 && cycle <= 5'd7)
-                       | (measuring && cycle == 5'd2);
-  assign stage2_enable = boundary
-                       | (!measuring && cycle >= 5'd11 && cycle <= 5'd16)
-                       | (measuring && cycle >= 5'd6 && cycle <= 5'd16);
-  assign cal_enable    = boundary | request_edge
-                       | cycle == 5'd17 | cycle == 5'd18
-                       | (!measuring && cycle == 5'd7)
-                       | (measuring && cycle == 5'd2);
-
-  sigstep_clkgate stage1_gate (.CLK(CLK), .GATE(stage1_enable), .GCLK(stage1_clock));
-  sigstep_clkgate stage2_gate (.CLK(CLK), .GATE(stage2_enable), .GCLK(stage2_clock));
-  sigstep_clkgate cal_gate    (.CLK(CLK), .GATE(cal_enable),    .GCLK(cal_clock));
 
   // stage-1 SAR
   // The gated clock gives these registers only the edges in stage1_enable, so the
@@ -225,23 +228,24 @@ module sigstep_ctrl (
                       || half_code == 7'd0 || half_code == 7'd95;
   assign out_of_range  = delta_clipped < 7'd67 || delta_clipped > 7'd80 || end_code;
 
-  // calibration bank
-  // Each branch tests the same cycle as its term in cal_enable, because a
+  // control bank
+  // Each branch tests the same cycle as its term in control_enable, because a
   // request edge clocks this bank in any cycle.
-  always_ff @(posedge cal_clock or negedge reset_n)
+  // The reset synchroniser sits here too: cycle rests at LAST_CYCLE in reset,
+  // so this clock runs until the release has passed both stages.
+  always_ff @(posedge control_clock or negedge RST_N)
+    if (!RST_N) reset_pipe <= 2'b00;
+    else        reset_pipe <= {reset_pipe[0], 1'b1};
+
+  always_ff @(posedge control_clock or negedge reset_n)
     if (!reset_n) begin
       slot      <= SLOT_NORMAL;
       warmup    <= 3'd0;
       pending   <= 1'b1;
       test_pair <= 1'b0;
       fresh     <= 1'b0;
-      plus_code <= 7'd0;
-      CAL       <= 4'd0;
-      CAL_RANGE <= 1'b0;
       CAL_BUSY  <= 1'b1;
       CODE      <= 4'd0;
-      DOUT      <= 10'd0;
-      DVALID    <= 1'b0;
     end else begin
       case (cycle)
         LAST_CYCLE: begin
@@ -269,23 +273,7 @@ module sigstep_ctrl (
           end
 
         5'd17:
-          if (!measuring) begin
-            DOUT   <= conversion_code;
-            DVALID <= 1'b1;
-          end else if (slot == SLOT_PLUS) begin
-            plus_code <= half_code;
-          end else begin
-            CAL       <= caltable_code(delta_clipped);
-            CAL_RANGE <= out_of_range;
-            fresh     <= 1'b1;
-            if (test_pair) begin
-              DOUT   <= {3'd0, delta_clipped};
-              DVALID <= 1'b1;
-            end
-          end
-
-        5'd18:
-          DVALID <= 1'b0;
+          if (slot == SLOT_MINUS) fresh <= 1'b1;
 
         default: ;
       endcase
@@ -293,6 +281,35 @@ module sigstep_ctrl (
       if (request_edge) begin
         pending  <= 1'b1;
         CAL_BUSY <= 1'b1;
+      end
+    end
+
+  // result bank
+  // TEST is only needed at the boundary, so its synchroniser samples at the two edges before it.
+  always_ff @(posedge result_clock or negedge reset_n)
+    if (!reset_n) begin
+      test_pipe <= 2'b00;
+      plus_code <= 7'd0;
+      CAL       <= 4'd0;
+      CAL_RANGE <= 1'b0;
+      DOUT      <= 10'd0;
+      DVALID    <= 1'b0;
+    end else begin
+      test_pipe <= {test_pipe[0], TEST};
+      if (cycle == 5'd18) begin
+        DVALID <= 1'b0;
+      end else if (!measuring) begin
+        DOUT   <= conversion_code;
+        DVALID <= 1'b1;
+      end else if (slot == SLOT_PLUS) begin
+        plus_code <= half_code;
+      end else begin
+        CAL       <= caltable_code(delta_clipped);
+        CAL_RANGE <= out_of_range;
+        if (test_pair) begin
+          DOUT   <= {3'd0, delta_clipped};
+          DVALID <= 1'b1;
+        end
       end
     end
 

@@ -2,7 +2,8 @@
 """Power bench: the analog core deck and the gate-level controller deck, on transistors.
 
 Runs benches/power_analog.sp and benches/power_logic.sp in $SIGNOFF_DIR with signoff's
-header, and prints total_uw with its parts.
+header and cell netlists (the kit's cells extracted from their layouts), and prints total_uw
+with its parts.
 """
 import os
 import re
@@ -26,33 +27,54 @@ def environment(name):
     return value
 
 
-def compose(deck, includes):
-    """The deck with its title first, then signoff's header and netlists, $ROOT filled in."""
+def inline(path, depth=0):
+    """The file's lines with $ROOT filled in and the project's own includes read in place."""
+    if depth > 8:
+        raise PowerError(f"includes nest too deep at {path}")
     try:
-        lines = Path(deck).read_text().splitlines()
+        lines = Path(path).read_text().replace("$ROOT", str(ROOT)).splitlines()
     except OSError as error:
-        raise PowerError(f"cannot read {deck}: {error.strerror}") from None
+        raise PowerError(f"cannot read {path}: {error.strerror}") from None
+    result = []
+    for line in lines:
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include" and words[1].startswith(str(ROOT) + "/"):
+            target = Path(words[1])
+            if target.suffix == ".spice" and target.parent.name in ("spice", "benches"):
+                result += inline(target, depth + 1)
+                continue
+        result.append(line)
+    return result
+
+
+def compose(deck, includes):
+    """The deck with its title first, then signoff's header and netlists."""
+    lines = inline(deck)
     if not lines:
         raise PowerError(f"{deck} is empty")
-    body = "\n".join(lines[1:]).replace("$ROOT", str(ROOT))
-    return "\n".join([lines[0]] + [f".include {path}" for path in includes] + [body, ""])
+    return "\n".join([lines[0]] + [f".include {path}" for path in includes] + lines[1:] + [""])
 
 
-def simulate(name, text, folder):
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+def start(name, text, folder):
+    """One ngspice run in the background; the two decks share nothing."""
+    (folder / f"{name}.sp").write_text(text)
+    log = open(folder / f"{name}.log", "w")
+    return subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+
+
+def finish(name, process, folder):
+    returncode = process.wait()
+    text = (folder / f"{name}.log").read_text()
     figures = {}
-    for line in result.stdout.splitlines():
+    for line in text.splitlines():
         match = FIGURE.match(line)
         if match:
             try:
                 figures[match.group(1)] = float(match.group(2))
             except ValueError:
                 raise PowerError(f"{name}: unreadable figure line: {line.strip()}") from None
-    if result.returncode != 0:
-        raise PowerError(f"{name}: ngspice exited with {result.returncode} (see {name}.log)")
+    if returncode != 0:
+        raise PowerError(f"{name}: ngspice exited with {returncode} (see {name}.log)")
     return figures
 
 
@@ -67,15 +89,17 @@ def main():
         folder = Path(environment("SIGNOFF_DIR"))
         header = environment("SIGNOFF_HEADER")
         netlist = environment("SIGNOFF_NETLIST")
-        kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
         gate_level = ROOT / "build/rtl/sigstep_ctrl_gl.spice"
-        for path in (header, netlist, kit, gate_level):
+        for path in (header, netlist, gate_level):
             if not Path(path).is_file():
                 raise PowerError(f"missing {path}")
         (folder / ".spiceinit").write_text(SPICEINIT)
 
-        analog = simulate("power_analog", compose(ROOT / "benches/power_analog.sp", [header, netlist]), folder)
-        logic = simulate("power_logic", compose(ROOT / "benches/power_logic.sp", [header, kit]), folder)
+        runs = {
+            "power_analog": start("power_analog", compose(ROOT / "benches/power_analog.sp", [header, netlist]), folder),
+            "power_logic": start("power_logic", compose(ROOT / "benches/power_logic.sp", [header, netlist]), folder),
+        }
+        analog, logic = (finish(name, process, folder) for name, process in runs.items())
         analog_uw = pick(analog, "analog_uw", "power_analog")
         reference_uw = pick(analog, "ref_uw", "power_analog")
         logic_uw = pick(logic, "logic_uw", "power_logic")

@@ -1,27 +1,32 @@
 .subckt comparator inp inn clk outp outn vdda vssa
 
 * clock inversion
-xclkn clkb clk vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xclkn clkb clk vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the tail and five reset gates
 xclkp clkb clk vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * input pair and tail
-xtail tail clkb vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=1.16 as=1.45 pd=10.32 ps=12.9
-xinp dm inp tail vdda sky130_fd_pr__pfet_01v8 w=24 l=0.75 ad=3.48 as=4.35 pd=25.2 ps=31.5
-xinn dp inn tail vdda sky130_fd_pr__pfet_01v8 w=24 l=0.75 ad=3.48 as=4.35 pd=25.2 ps=31.5
+xtail tail clkb vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 190 uA at ss (47.6 uA/um, vgs 1.4 V), 4.8 ns at 1 mV and 0.5 V
+xinp dm inp tail vdda sky130_fd_pr__pfet_01v8 w=40 l=0.7 ad=5.8 as=8.7 pd=41.2 ps=61.7 $ 28 um2 for 2 mV sigma at 10 mV um, four fingers
+xinn dp inn tail vdda sky130_fd_pr__pfet_01v8 w=40 l=0.7 ad=5.8 as=8.7 pd=41.2 ps=61.7 $ 28 um2 for 2 mV sigma at 10 mV um, four fingers
 
 * regenerative latch
-xlatchpm om op dm vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.58 as=0.87 pd=5.16 ps=7.74
-xlatchpp op om dp vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.58 as=0.87 pd=5.16 ps=7.74
+xlatchpm om op dm vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.58 as=0.87 pd=5.16 ps=7.74 $ regenerates in under 1 ns at tt
+xlatchpp op om dp vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.58 as=0.87 pd=5.16 ps=7.74 $ regenerates in under 1 ns at tt
 xlatchnm om op vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlatchnp op om vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * reset to ground
+* The tail is grounded in reset as well. Left floating, it creeps for microseconds at 110 C
+* after every bit and drags the held top plate through the pair's gate capacitance.
+xresettail tail clkb vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xresetdm dm clkb vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xresetdp dp clkb vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xresetom om clkb vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xresetop op clkb vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* high-threshold inverters
+* set and reset, active low
+* A weak nfet puts the trip point near 1 V, so the common-mode rise of both outputs
+* at the start of evaluation never reaches the latch.
 xsetn setb op vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsetp setb op vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xresn resetb om vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

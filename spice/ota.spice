@@ -2,27 +2,27 @@
 + vbp vbpc vbn vbnc vdda vssa
 
 * input pair
-xtail tail vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=52 mult=52 $ 52 uA, 0.25 uA/um, vds 0.2 V at ss in reset
-xinp pairn gatep tail tail sky130_fd_pr__pfet_01v8 w=96 l=0.2 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ gm/ID 15.7 at 0.27 uA/um (tt, l 0.18 and 0.25 rows)
-xinn pairp gaten tail tail sky130_fd_pr__pfet_01v8 w=96 l=0.2 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ gm/ID 15.7 at 0.27 uA/um (tt, l 0.18 and 0.25 rows)
+xtail tail vbp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=58 mult=58 $ 58 uA, w/l of 4 as at 0.25 uA/um on the l 1.0 row, l 2 for matching
+xinp pairn gatep tail tail sky130_fd_pr__pfet_01v8 w=96 l=0.2 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ gm/ID 15.7 at 0.3 uA/um (tt, l 0.18 and 0.25 rows)
+xinn pairp gaten tail tail sky130_fd_pr__pfet_01v8 w=96 l=0.2 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ gm/ID 15.7 at 0.3 uA/um (tt, l 0.18 and 0.25 rows)
 
 * The input drains are cascoded by pfets whose gates sit at ground, so each drain rests
-* one source-gate voltage above ground and the pair keeps 0.45 V or more across it. The
+* one source-gate voltage above ground and the pair keeps about 0.45 V across it. The
 * pair's own gm/gds of 26 at ff would otherwise cap the gain below 60 dB.
 xcinp foldn vssa pairn pairn sky130_fd_pr__pfet_01v8 w=48 l=0.2 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ gm/gds 38 at 0.54 uA/um (tt, l 0.25 row)
 xcinn foldp vssa pairp pairp sky130_fd_pr__pfet_01v8 w=48 l=0.2 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ gm/gds 38 at 0.54 uA/um (tt, l 0.25 row)
 
 * folded cascode
-xsinkn foldn vbn vssa vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=22 mult=22 $ 22 of 32 uA, l 2 for gm/gds 70 at 0.2 V
-xsinkp foldp vbn vssa vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=22 mult=22 $ 22 of 32 uA, l 2 for gm/gds 70 at 0.2 V
-xtrimn foldn cmfb vssa vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=10 mult=10 $ cmfb share, 10 of 32 uA
-xtrimp foldp cmfb vssa vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=10 mult=10 $ cmfb share, 10 of 32 uA
-xcasn coren vbnc foldn vssa sky130_fd_pr__nfet_01v8 w=2 l=0.75 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=6 mult=6 $ 6 uA, gm/gds 125 between the l 0.5 and 1.0 rows
-xcasp corep vbnc foldp vssa sky130_fd_pr__nfet_01v8 w=2 l=0.75 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=6 mult=6 $ 6 uA, gm/gds 125 between the l 0.5 and 1.0 rows
-xtopn topn vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=6 mult=6 $ 6 uA, gm/gds 340 (tt, l 1.0 row)
-xtopp topp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=6 mult=6 $ 6 uA, gm/gds 340 (tt, l 1.0 row)
-xpcasn coren vbpc topn vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=6 mult=6 $ gm/gds 117 at 0.5 uA/um (tt, l 0.5 row)
-xpcasp corep vbpc topp vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=6 mult=6 $ gm/gds 117 at 0.5 uA/um (tt, l 0.5 row)
+xsinkn foldn vbn vssa vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=23 mult=23 $ 23 of 33 uA at 0.5 uA/um, gm/gds 55 at 0.2 V
+xsinkp foldp vbn vssa vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=23 mult=23 $ 23 of 33 uA at 0.5 uA/um, gm/gds 55 at 0.2 V
+xtrimn foldn cmfb vssa vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=10 mult=10 $ cmfb share, 10 of 33 uA, sink unit so vbn is its rest voltage
+xtrimp foldp cmfb vssa vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=10 mult=10 $ cmfb share, 10 of 33 uA, sink unit so vbn is its rest voltage
+xcasn coren vbnc foldn vssa sky130_fd_pr__nfet_01v8 w=2 l=0.75 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4 $ 4 uA, gm/gds 125 between the l 0.5 and 1.0 rows
+xcasp corep vbnc foldp vssa sky130_fd_pr__nfet_01v8 w=2 l=0.75 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4 $ 4 uA, gm/gds 125 between the l 0.5 and 1.0 rows
+xtopn topn vbp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4 mult=4 $ 4 uA, tail unit
+xtopp topp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4 mult=4 $ 4 uA, tail unit
+xpcasn coren vbpc topn vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4 $ gm/gds 117 at 0.5 uA/um (tt, l 0.5 row)
+xpcasp corep vbpc topp vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4 $ gm/gds 117 at 0.5 uA/um (tt, l 0.5 row)
 
 * Loop probes for the stability testbench. They are 0 V in every other use.
 vprobep corep outp 0
@@ -83,8 +83,8 @@ xcfn15 sumn outp sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 * cmfb
 xccp cmfb outp sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 34 fF, couples the output common mode to the trim gates
 xccn cmfb outn sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 34 fF, couples the output common mode to the trim gates
-xcsp refp sensep sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 20 fF, small beside cc and the trim gates
-xcsn refn sensen sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 20 fF, small beside cc and the trim gates
+xcsp refp sensep sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 34 fF, a sixth of the cmfb node, refreshed each reset cycle
+xcsn refn sensen sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 34 fF, a sixth of the cmfb node, refreshed each reset cycle
 
 * phase 1, sampling caps across vcmo and vbn
 xs1sp sensep phi1 vcmo vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -7,7 +7,9 @@
 + cmp1_en cmp2_en amp orst s2_trk
 + s2_hi5 s2_hi4 s2_hi3 s2_hi2 s2_hi1 s2_hi0 s2_lo5 s2_lo4 s2_lo3 s2_lo2 s2_lo1 s2_lo0
 + code3 code2 code1 code0 vddd vssd
-* vddd and vssd only match the pins of sigstep_ctrl_gl: d_cosim draws no supply current.
+* vddd and vssd are unused and only match the pins of sigstep_ctrl_gl, because d_cosim draws no supply current.
+* Icarus sees no falling edge on RST_N at time 0, so reset takes hold at the first rising CLK edge
+* with RST_N low and the outputs read 0 until then.
 
 * inputs
 ain [ clk rst_n cal_req test force_en force3 force2 force1 force0 cmp1 cmp2 ]

@@ -39,7 +39,7 @@ module ctrl_tb;
     checks++;
     if (!condition) begin
       failures++;
-      if (failures <= 2000) $display("FAIL at %0t ns: %s", $time, what);
+      if (failures <= 20) $display("FAIL at %0.1f ns: %s", $realtime, what);
     end
   endtask
 
@@ -105,7 +105,7 @@ module ctrl_tb;
   bit in_reset = 1'b1;
   logic [3:0] code_before;
 
-  // a reduction is x when any bit is x or z ($isunknown misreads this vector in Icarus 13)
+  // A reduction is x when any bit is x or z. $isunknown on this vector gave false alarms in Icarus 13.
   function automatic bit outputs_known();
     return (^{DOUT, DVALID, CAL, CAL_BUSY, CAL_RANGE, S1_SMP, S1_RST, S1_HI, S1_LO,
               CMP1_EN, CMP2_EN, AMP, ORST, S2_TRK, S2_HI, S2_LO, CODE}) !== 1'bx;
