@@ -1,6 +1,5 @@
 sigstep residue amplifier settling on the largest residue
 
-.param vdd=1.8
 .param residue=23.4m
 
 * supplies, references and bias

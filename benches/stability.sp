@@ -1,6 +1,5 @@
 sigstep residue amplifier loop gain and phase margin
 
-.param vdd=1.8
 
 * supplies, references and bias
 vdda vdda 0 {vdd}
@@ -73,7 +72,7 @@ set supply = "$&supply"
 * Configuration 0 is amplify, 1 and 2 are reset with the cmfb held in phase 1 and phase 2.
 * Amplify holds the cmfb sampling caps off the outputs, so one phase serves there. The
 * operating point puts the output common mode at the trim gate voltage (0.45 to 0.56 V),
-* not at vcmo plus the small offset it has in use. That moves the margins by 3 degrees and
+* not at vcmo plus the small offset it has in use. That moves each margin by 4 degrees and
 * the gain by 2 dB at most.
 foreach config 0 1 2
   if $config = 0

@@ -3,3 +3,75 @@ Design notes
 
 Each entry is a failure met while designing, with its cause and the fix. Figures
 name the run that made them and whether it simulated the schematic or the model.
+
+Residue amplifier
+-----------------
+
+Mirror ratios off by 25%
+   Mirrors drawn as single devices of very different widths fell into
+   different model bins, and the tail gave 25% less current than designed, so
+   the output sat at ground. Every mirror is now built from identical unit
+   devices.
+
+Gain of 58.5 dB at ff
+   The L = 0.2 um input pair has a gm/gds of only 26 at ff, and the NMOS sinks
+   had 0.14 V across them. The input drains are now cascoded by pfets whose
+   gates sit at ground, and the folding nodes were raised to about 0.2 V. The
+   gain in the reset loop reads 65.9 dB at ff (stability bench).
+
+Settling of 124 ns at tt
+   With Cos of 0.5 pF the amplify loop crossed over at 6.8 MHz. Cos was raised
+   to 1.47 pF, the CMFB capacitors were made smaller, and 10 uA moved from the
+   cascode branches into the tail. The amplifier bench now reads 91.7 ns at tt
+   and 106.8 ns at ss (schematic).
+
+CMFB pulling the residue
+   The sampling capacitors of the switched-capacitor CMFB pulled each output
+   2% of the way to vcmo in every cycle of amplify. Phase 2 is now gated by
+   orst, so they reach the outputs only in reset.
+
+Slow common-mode loop
+   L = 2 um CMFB devices put about 1 pF on the control node, the loop crossed
+   near 1 MHz, and the output common mode fell 80 mV at the amplify edge at ff.
+   The CMFB devices now use the 2/1 um unit of the sinks, which gives a loop of
+   5 to 8 MHz.
+
+Charge kicked onto the CMFB node
+   Charge from the orst switch landed on the CMFB control node when orst fell.
+   The switch order was swapped so that the phase-2 switch, already open,
+   shields the node.
+
+Bias spread under mismatch
+   With short mirror devices the bias current spread by plus or minus 13% over
+   4 mismatch samples, and settling ranged from 99 to 118 ns. The bias now uses
+   8/2 um units, a two-unit 2 uA reference and an L = 4 um input mirror, which
+   gives plus or minus 5.5%.
+
+Operating-point ties
+   The ac analyses of the stability bench need a DC path on nodes that hold
+   only charge. Ties of 1 Tohm lost to junction leakage at 110 C and set the
+   gates near 0.1 V, so the ties are 1 Gohm to vcmo. Each carries under 50 pA
+   in use, which moves a held residue by far less than a count in 150 ns.
+
+Stage-2 plates starting at common mode
+   The first amplifier bench started with the stage-2 plates at the common
+   mode and understated settling by about 7 ns at ss. The bench now converts
+   the opposite residue first, as a real conversion would leave it.
+
+Converter
+---------
+
+Simulation time
+   The calibration deck (7.6 us simulated) took 13.4 minutes of CPU at tt with
+   ngspice's default sparse solver. With KLU a 1.5 us section took 90 s against
+   about 160 s, so the converter, calibration and power decks run on KLU. None
+   of them runs .noise, which KLU breaks. The buffers of the switch drivers were
+   also removed, because the largest gate they drive is about 12 fF.
+
+Controller power over its budget line
+   On the kit's cell netlists, which carry no junction or wiring capacitance,
+   the gate-level controller draws 27.0 uW over one conversion at tt. On the
+   kit's cell layouts extracted by signoff it draws 47.9 uW, above the 35 uW
+   line of the power budget, mostly in 84 flip-flops and 5 clock gates. The
+   power bench uses the extracted cells, and the total of 189.6 uW (schematic,
+   signoff sim power at tt) still meets the specification's 250 uW.

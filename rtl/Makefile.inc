@@ -4,8 +4,8 @@ SKY130_HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 SKY130_HD_LIB := $(SKY130_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
 # stage-2 top-plate units and gain ratio at code 0, typical corner
-CAL_N ?= 60
-CAL_R0 ?= 1.15
+CAL_N ?= 57.6
+CAL_R0 ?= 1.16
 
 .PHONY: rtl gl caltable caltable-check ctrl-lint ctrl-check
 
@@ -53,7 +53,7 @@ ctrl-lint:
 
 $(RTL_BUILD)/ctrl_tb.vvp: tests/cases/ctrl_tb.sv $(RTL_SOURCES) rtl/sigstep_caltable.svh
 	@mkdir -p $(RTL_BUILD)
-	iverilog -g2012 -s ctrl_tb -I rtl -o $@ tests/cases/ctrl_tb.sv $(RTL_SOURCES)
+	iverilog -g2012 -s ctrl_tb -I rtl -DCAL_N=$(CAL_N) -DCAL_R0=$(CAL_R0) -o $@ tests/cases/ctrl_tb.sv $(RTL_SOURCES)
 
 ctrl-check: $(RTL_BUILD)/ctrl_tb.vvp
 	vvp -n $<

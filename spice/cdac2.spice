@@ -241,16 +241,16 @@ xln0 dn0 l0 vrefp vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 cwiretp tp vssa 10f $ top-plate routing
 cwireap ap vssa 4f $ attenuated-node routing
 cwirebp bp vssa 1f $ bridge-node routing
-cwirekp0 kp0 vssa 0.5f $ calibration bottom-plate routing
-cwirekp1 kp1 vssa 0.5f $ calibration bottom-plate routing
-cwirekp2 kp2 vssa 1f $ calibration bottom-plate routing
-cwirekp3 kp3 vssa 1.5f $ calibration bottom-plate routing
+cwirekp0 kp0 vssa 0.4f $ calibration bottom-plate routing, 0.4 fF a unit
+cwirekp1 kp1 vssa 0.8f $ calibration bottom-plate routing, 0.4 fF a unit
+cwirekp2 kp2 vssa 1.6f $ calibration bottom-plate routing, 0.4 fF a unit
+cwirekp3 kp3 vssa 3.2f $ calibration bottom-plate routing, 0.4 fF a unit
 cwiretn tn vssa 10f $ top-plate routing
 cwirean an vssa 4f $ attenuated-node routing
 cwirebn bn vssa 1f $ bridge-node routing
-cwirekn0 kn0 vssa 0.5f $ calibration bottom-plate routing
-cwirekn1 kn1 vssa 0.5f $ calibration bottom-plate routing
-cwirekn2 kn2 vssa 1f $ calibration bottom-plate routing
-cwirekn3 kn3 vssa 1.5f $ calibration bottom-plate routing
+cwirekn0 kn0 vssa 0.4f $ calibration bottom-plate routing, 0.4 fF a unit
+cwirekn1 kn1 vssa 0.8f $ calibration bottom-plate routing, 0.4 fF a unit
+cwirekn2 kn2 vssa 1.6f $ calibration bottom-plate routing, 0.4 fF a unit
+cwirekn3 kn3 vssa 3.2f $ calibration bottom-plate routing, 0.4 fF a unit
 
 .ends cdac2

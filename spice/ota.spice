@@ -7,10 +7,10 @@ xinp pairn gatep tail tail sky130_fd_pr__pfet_01v8 w=96 l=0.2 ad=27.84 as=27.84 
 xinn pairp gaten tail tail sky130_fd_pr__pfet_01v8 w=96 l=0.2 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ gm/ID 15.7 at 0.3 uA/um (tt, l 0.18 and 0.25 rows)
 
 * The input drains are cascoded by pfets whose gates sit at ground, so each drain rests
-* one source-gate voltage above ground and the pair keeps about 0.45 V across it. The
+* one source-gate voltage above ground and the pair keeps 0.4 V or more across it. The
 * pair's own gm/gds of 26 at ff would otherwise cap the gain below 60 dB.
-xcinp foldn vssa pairn pairn sky130_fd_pr__pfet_01v8 w=48 l=0.2 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ gm/gds 38 at 0.54 uA/um (tt, l 0.25 row)
-xcinn foldp vssa pairp pairp sky130_fd_pr__pfet_01v8 w=48 l=0.2 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ gm/gds 38 at 0.54 uA/um (tt, l 0.25 row)
+xcinp foldn vssa pairn pairn sky130_fd_pr__pfet_01v8 w=48 l=0.2 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ gm/gds 39 at 0.6 uA/um (tt, l 0.25 row)
+xcinn foldp vssa pairp pairp sky130_fd_pr__pfet_01v8 w=48 l=0.2 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ gm/gds 39 at 0.6 uA/um (tt, l 0.25 row)
 
 * folded cascode
 xsinkn foldn vbn vssa vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=23 mult=23 $ 23 of 33 uA at 0.5 uA/um, gm/gds 55 at 0.2 V

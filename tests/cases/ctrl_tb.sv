@@ -1,3 +1,10 @@
+`ifndef CAL_N
+  `define CAL_N 57.6
+`endif
+`ifndef CAL_R0
+  `define CAL_R0 1.16
+`endif
+
 `timescale 1ns/1ps
 
 module ctrl_tb;
@@ -210,7 +217,7 @@ module ctrl_tb;
     real nearest;
     if (delta < 64) return 0;
     if (delta > 88) return 15;
-    nearest = $floor(60.0 / 1.15 * (delta / 64.0 - 1.0) + 0.5);
+    nearest = $floor(`CAL_N / `CAL_R0 * (delta / 64.0 - 1.0) + 0.5);
     return nearest > 15 ? 15 : int'(nearest);
   endfunction
 
