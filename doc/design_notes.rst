@@ -58,6 +58,41 @@ Stage-2 plates starting at common mode
    mode and understated settling by about 7 ns at ss. The bench now converts
    the opposite residue first, as a real conversion would leave it.
 
+Comparator and capacitor arrays
+-------------------------------
+
+Offset of 2.7 mV
+   An 18 um2 input pair gave an offset sigma of 2.7 mV, because the kit's pfet
+   mismatch measured about 9 to 10 mV um. The pair is now 40/0.7 um (28 um2),
+   which gives 1.99 mV at 0.25 V and 1.72 mV at 0.5 V common mode over 40
+   seeded mismatch runs at tt (schematic). The input pair's channel charge then
+   sets the energy at 0.64 to 0.81 pJ a decision at tt, about three times the
+   0.25 pJ of the plan. Each comparator is clocked only in its own comparisons.
+
+Stage-1 top plate drifting at ff
+   The comparator's tail floated in reset and crept, dragging the stage-1 top
+   plate through the pair's gate capacitance by 0.2 mV in 140 ns at ff, 110 C.
+   The tail is now grounded in reset, and the drift is 2 uV.
+
+First calibration step of 1.47% at ff
+   With a 16-unit attenuation capacitor and a Cvd of 28 units (N near 60 at
+   tt), the first step fell to 1.47% at ff. The MIM unit is 19% smaller at the
+   low-capacitance corner while the comparator and junction capacitance are
+   not, and a removed one-unit group leaves about 9% of itself behind. The
+   attenuation capacitor is now 14 units and Cvd 25, which gives N = 54.6 units
+   at tt (57.6 effective, with the junctions that removed groups leave behind).
+   The calibration table is built from the effective N and the gain ratio of
+   1.16 at tt.
+
+Uneven calibration steps
+   Each group left a different share of itself behind, and the steps ranged
+   from 1.70% to 2.43% at tt. Estimated bottom-plate routing of 0.4 fF per unit
+   evens them out to 1.71% to 2.32% (calstep, tt, schematic).
+
+Half-LSB step of 0.465 q
+   A one-unit bridge to the 0.5 q unit ignored the bridge node's own load. The
+   bridge is now a 2.16 um square, and the step reads 0.501 q.
+
 Converter
 ---------
 

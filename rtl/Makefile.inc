@@ -29,15 +29,19 @@ $(RTL_BUILD)/sigstep_ctrl.vvp: $(RTL_SOURCES) rtl/sigstep_caltable.svh
 	iverilog -g2012 -s sigstep_ctrl -I rtl -o $@ $(RTL_SOURCES)
 
 # synthesis onto sky130_fd_sc_hd at tt
-# The lpflow cells are kept out because their extra supply pins do not fit a plain logic netlist.
-$(RTL_BUILD)/sigstep_ctrl_gl.v: $(RTL_SOURCES) rtl/sigstep_caltable.svh
+# Only the cells of rtl/synth_cells.txt are used, so the power bench knows every cell it simulates.
+$(RTL_BUILD)/dont_use.txt: rtl/synth_cells.py rtl/synth_cells.txt
+	@mkdir -p $(RTL_BUILD)
+	python3 rtl/synth_cells.py $(SKY130_HD_LIB) rtl/synth_cells.txt > $@ || { rm -f $@; exit 1; }
+
+$(RTL_BUILD)/sigstep_ctrl_gl.v: $(RTL_SOURCES) rtl/sigstep_caltable.svh $(RTL_BUILD)/dont_use.txt
 	@mkdir -p $(RTL_BUILD)
 	yosys -q -l $(RTL_BUILD)/synth.log -p "\
 	  read_liberty -lib $(SKY130_HD_LIB); \
 	  read_slang -D SKY130_CELLS -I rtl --top sigstep_ctrl $(RTL_SOURCES); \
 	  synth -top sigstep_ctrl -flatten; \
-	  dfflibmap -dont_use *lpflow* -liberty $(SKY130_HD_LIB); \
-	  abc -dont_use *lpflow* -liberty $(SKY130_HD_LIB); \
+	  dfflibmap $$(cat $(RTL_BUILD)/dont_use.txt) -liberty $(SKY130_HD_LIB); \
+	  abc $$(cat $(RTL_BUILD)/dont_use.txt) -liberty $(SKY130_HD_LIB); \
 	  hilomap -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO; \
 	  opt_clean -purge; \
 	  insbuf -buf sky130_fd_sc_hd__buf_2 A X o:*; \

@@ -1,0 +1,94 @@
+sigstep datasheet
+=================
+
+sigstep is a 10-bit, 1 MS/s two-step SAR converter in SKY130 for on-die voltage
+and temperature telemetry. It measures and corrects its own inter-stage gain in
+two conversion cycles.
+
+Operation
+---------
+
+A conversion takes 20 cycles of the 20 MHz clock. The first stage samples the
+input on the top plates of a 64-unit MIM array per side for two cycles, then
+makes six comparisons with merged-capacitor switching and leaves a residue
+within half a first-stage LSB. For three cycles the top plates are joined to the
+summing nodes of the residue amplifier, which moves their charge onto a
+feedback capacitor of 16 units and so gives a gain of 4. The second-stage top
+plates track the amplifier output, and the second stage then makes six
+comparisons with steps of 8, 8, 4, 2 and 1 q. The repeated 8 q step is the
+overlap bit, which absorbs first-stage errors of up to 12 q. The output is
+D = 16 D1 + D2 - 16, clipped to 0 to 1023.
+
+The amplifier stores its offset on a capacitor in series with each input while
+it rests in unity gain, with the summing nodes held at VCM. Its input pair
+therefore sits near 0.5 V in both phases, and its offset reaches the second
+stage once, not amplified.
+
+After reset, and on CAL_REQ, the converter measures its inter-stage gain ratio
+r. The first-stage top plates are reset to VCM, and the unit capacitor C0 steps
+from one reference to the other, which puts plus one first-stage LSB on the
+residue (D+ cycle) and then minus one (D- cycle). The second stage resolves
+each to half an LSB, taking the last comparison five times under a majority
+vote. The delta D+ - D- is 64 r, free of the amplifier's and comparator's
+offsets. A table maps it to the code k of the 4-bit calibration array on the
+second-stage top plates, k = round((N0 / r0)(delta / 64 - 1)), because the
+top-plate capacitance N, which sets the second-stage step, moves with r. The
+code changes only while the second stage tracks.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - VDDA, VSSA, VDDD, VSSD
+     - supply
+     - analog and logic supplies, 1.62 to 1.98 V
+   * - VINP, VINN
+     - in
+     - differential input, each 0 to 0.5 V, common mode 0.25 V
+   * - VREFP, VCM, VREFN
+     - in
+     - references of 0.5 V, 0.25 V and 0 V
+   * - IBIAS
+     - in
+     - 2 uA bias current into the IP
+   * - CLK, RST_N
+     - in
+     - 20 MHz clock, asynchronous reset (low)
+   * - CAL_REQ, TEST, FORCE_EN, FORCE[3:0]
+     - in
+     - calibration request, production test mode, forced calibration code
+   * - DOUT[9:0], DVALID
+     - out
+     - code, or the delta in test mode, and its one-cycle strobe
+   * - CAL[3:0], CAL_BUSY, CAL_RANGE
+     - out
+     - mapped code, measurement running, delta outside 67 to 80 or an end
+       code of the second stage
+
+Design values
+-------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+   * - Stage-1 unit
+     - 4 x 4 um cap_mim_m3_1, 64 units a side
+   * - Full scale
+     - plus or minus 0.5 a1 V differential, a1 = 0.973 at tt
+   * - Residue amplifier
+     - folded cascode, input pair 96/0.2 um, Cos 1.47 pF, Cf 16 units
+   * - Stage-2 unit
+     - 2 x 2 um cap_mim_m3_1, also the calibration unit
+   * - Stage-2 top plate N at code 0
+     - 54.6 units at tt (57.6 with the junctions that removed groups leave)
+   * - Gain ratio r at code 0
+     - 1.16 at tt
+   * - Comparator
+     - PMOS-input StrongARM with NAND latch, pair 40/0.7 um
