@@ -5,7 +5,7 @@ VDD ?=
 TEMP ?=
 CORNERS := tt ss ff
 
-.PHONY: all tables sim test pytest signoff clean help
+.PHONY: all tables sim test pytest signoff clean help model testmode layout
 
 all: rtl gl
 
@@ -33,6 +33,9 @@ signoff: all
 test: pytest signoff
 	@echo "open items (signoff/pending):"
 	@grep -v '^\s*#' signoff/pending | grep -v '^\s*$$' || echo "  none"
+
+model testmode layout:
+	@echo "make $@: not built yet; signoff/pending lists it" >&2; exit 1
 
 clean:
 	rm -rf build

@@ -108,5 +108,18 @@ Controller power over its budget line
    the gate-level controller draws 27.0 uW over one conversion at tt. On the
    kit's cell layouts extracted by signoff it draws 47.9 uW, above the 35 uW
    line of the power budget, mostly in 84 flip-flops and 5 clock gates. The
-   power bench uses the extracted cells, and the total of 189.6 uW (schematic,
-   signoff sim power at tt) still meets the specification's 250 uW.
+   power bench uses the extracted cells, and the total of 191.8 uW (schematic,
+   clean-clone run of .ci/run) still meets the specification's 250 uW.
+
+Power bench missing controller cells
+   The power bench simulates the controller's gate-level netlist on the kit
+   cells that the configuration lists. A change of the calibration table made
+   synthesis pick nine cells outside that list, and the first full run's power
+   deck stopped on an unknown subcircuit. Synthesis now may use only the cells
+   of rtl/synth_cells.txt, which the configuration lists as well.
+
+CI time
+   The signoff run of the clean-clone CI took 27 minutes on 8 cores, about 180
+   core-minutes, most of it in the 23 calibration runs (5.6 minutes each) and
+   the 3 converter runs (8.8 minutes each). On a 2-core machine the same run
+   would take about 90 minutes, close to the 120 minutes that CI allows.

@@ -28,7 +28,8 @@ First review
      - serious
      - Offsets budgeted at r = 1.25 (comparator sigma 2.5 mV). CAL_RANGE is
        also raised when D+ or D- is an end code.
-     - gain_residual rows, controller range flag (logic bench, open)
+     - gain_residual and gain_residual_mismatch, met at every corner and in
+       20 draws. The range flag's logic bench is open
    * - R2
      - The delta is the difference of two rounded codes, so its error nears
        one count. At r = 1.094 opposite roundings choose code 6 and leave
@@ -37,49 +38,52 @@ First review
      - Steps of 1.7% to 2.3%, five repeated half-LSB comparisons under a
        majority vote, a table from extracted values. Fallback: an eighth
        comparison at 0.25 q.
-     - gain_residual, gain_residual_mismatch, dnl (model, open)
+     - gain_residual_mismatch, worst draw +2.39% of 2.5%, so the margin is as
+       thin as budgeted. dnl (model) is open
    * - R3
      - Stage-1 steps are attenuated by a1, so codes reach 1023 before 0.5 V
        and a full-scale sine clips.
      - serious
      - Full scale defined by the DAC span. Codes scored against a line.
-     - converter bench (function_typical, function_corners)
+     - function_typical and function_corners, met at every corner
    * - R4
      - Offset storage in unity gain puts the PMOS inputs at 0.5 V, where a
        long pair pushes the tail into triode at ss, 1.62 V, 0 C.
      - serious
      - Input pair L at most 0.2 um, uncascoded tail with at least 0.15 V of
        Vds in reset.
-     - amplifier bench prints the tail Vds at every corner
+     - tail_vds_reset row (amplifier bench), 0.20 V at ss
    * - R5
      - At power-up the CMFB capacitors are empty, so the first measurement
        runs with the OTA output near 0.66 V and reads a wrong delta.
      - serious
      - CMFB capacitors precharged while RST_N is low, four conversions before
        the measurement.
-     - converter bench, which starts from discharged capacitors
+     - converter bench, which starts from discharged capacitors at every
+       corner
    * - R6
      - A table clamped at codes 3 and 11 gives -3.9% at delta 65.
      - minor
      - Table for deltas 64 to 88, covering all 16 codes.
-     - controller table generator (logic bench, open)
+     - rtl/caltable.py and its tests. The logic bench is open
    * - R7
      - FORCE_EN toggling during stage-2 comparisons reconnects a drifted
        calibration plate, moving the held top plate by about 18 counts.
      - minor
      - The applied code is registered and changes only while stage 2 tracks.
-     - controller (logic bench, open)
+     - controller self-check (make ctrl-check). The logic bench is open
    * - R8
      - d_cosim draws no supply current, so a power figure from the core deck
        leaves the controller out.
      - serious
      - Power is a command bench: core deck plus a gate-level controller deck.
-     - power
+     - power, 191.8 uW, of which the gate-level controller draws 48.2 uW
    * - R9
      - Ungated clock pins of 61 flip-flops alone draw 57 uW.
      - serious
      - Register banks clocked through the kit's clock-gating cell.
-     - power
+     - power. The controller still reads 48.2 uW on extracted kit cells,
+       above its 35 uW line, and the total meets 250 uW
    * - R10
      - 2.5 um stage-1 units give a major-carry DNL of 0.45 LSB at the 90th
        percentile of 20 draws.
@@ -91,7 +95,9 @@ First review
      - serious
      - Short calibration deck, four converter inputs in CI, faults on short
        benches.
-     - CPU times recorded in the README
+     - CPU times in the README. The signoff run takes 27 minutes on 8 cores,
+       about 180 core-minutes, so a 2-core machine would come close to the
+       limit
 
 Second review
 -------------
@@ -114,7 +120,8 @@ Second review
      - Input-offset storage: a capacitor Cos in series with each OTA input,
        charged in unity-gain reset while the summing node is held at VCM. The
        offset then reaches the output once, not amplified.
-     - amplifier bench. A mismatch run of the amplifier bench is still open
+     - open: no run shows the residual offset under mismatch yet
+       (ota-offset in signoff/pending)
    * - S2
      - The mapping table assumed a fixed N, but the top-plate capacitance N is
        what moves r. At r = 1.249 a delta of 79 selects code 11 and leaves
@@ -122,7 +129,7 @@ Second review
      - serious
      - The table takes N proportional to the measured ratio,
        k = (N0 / r0)(delta / 64 - 1), with N0 and r0 from the typical design.
-     - rtl/caltable.py, gain_residual at every corner
+     - gain_residual at every corner (deltas 73 to 75 map to codes 7 to 9)
    * - S3
      - Stability was checked only in amplify. In unity-gain reset the feedback
        factor is near 1, the crossover rises about four times, and the margin
@@ -130,7 +137,8 @@ Second review
      - serious
      - The stability bench also breaks both loops in the reset configuration,
        and each phase-margin row takes the lower margin of the two.
-     - phase_margin, cm_phase_margin
+     - phase_margin, cm_phase_margin, and the project's own rows
+       phase_margin_reset and cm_phase_margin_reset
    * - S4
      - A line fitted in gain and offset through four points absorbs a 16 LSB
        jump at mid-scale as a 3% gain error.

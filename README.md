@@ -9,20 +9,52 @@ reference with a 4-bit capacitor array, so the tester needs no code histogram. A
 test mode reads the measurement out.
 
 ```
- VINP ─┬─[TG]─┐                          ┌──────────── Cf (16 units) ─────────────┐
- VINN ─┘      │                          │                                        │
-        cdac1 top plates ──[amp]── summing node ──Cos── ota (folded cascode) ── outputs ──[TG]── cdac2 top plates
-        (64 units a side,              │                 SC CMFB, 0.5 V         (split, bridge, Cvd,
-         C0 for injection)             VCM in reset                              4-bit cal array)
-              │                                                                        │
-          comparator 1                                                            comparator 2
-              └───────────────────────────── sigstep_ctrl (SystemVerilog) ─────────────┘
-                                   DOUT[9:0], DVALID, CAL[3:0], CAL_BUSY, CAL_RANGE
+                                 ┌────── Cf, 16 units a side ──────┐
+                                 │                                  │
+VINP, VINN ─[TG]─ cdac1 ─[amp]─ summing ─ Cos ─ ota ───────────────┴─[TG]─ cdac2 ─── comparator 2
+                    │            nodes          folded cascode,           split, Cvd,        │
+               comparator 1      (VCM in reset) SC CMFB, 0.5 V out        4-bit cal array    │
+                    │                                                                        │
+                    └─────────────────── sigstep_ctrl (SystemVerilog) ───────────────────────┘
+                                 DOUT[9:0], DVALID, CAL[3:0], CAL_BUSY, CAL_RANGE
 ```
 
 ## Results
 
-RESULTS_TABLE
+Figures from `bash .ci/run` on a clean clone (`make test`, which runs `signoff run
+signoff/sigstep.toml`), 2026-12-20, every block
+simulated from its schematic netlist with estimated wire loads, kit cells from their
+extracted layouts. No layout of sigstep's own is drawn yet, so no figure comes from an
+extracted layout, and the Python model is not built yet.
+
+| Row | Limit | tt (1.8 V, 27 C) | ss (1.62 V, 0 C) | ff (1.98 V, 110 C) | Source |
+|---|---|---|---|---|---|
+| Residual gain error after calibration | within 2.5% | +0.24% (delta 74, code 8) | -0.05% (73, 7) | +0.98% (75, 9) | schematic |
+| Residual gain error, 20 mismatch draws | within 2.5% | -1.89% to +2.39% | | | schematic |
+| Calibration step, 15 steps | 1.5% to 3.0% | 1.71% to 2.32% | 1.76% to 2.39% | 1.65% to 2.26% | schematic |
+| Residue amplifier settling to 0.5% | at most 120 ns | 91.7 ns | 106.8 ns | 92.8 ns | schematic |
+| Differential phase margin, lower of amplify and reset | at least 60 deg | 84.8 deg | 87.1 deg | 82.9 deg | schematic |
+| Common-mode phase margin, lower of amplify and reset | at least 60 deg | 76.2 deg | 79.6 deg | 75.6 deg | schematic |
+| OTA tail Vds in reset | at least 0.15 V | 0.47 V | 0.20 V | 0.87 V | schematic |
+| Code error after calibration, four DC inputs | within 1.0 LSB (tt), 1.5 LSB | -0.26 to +0.27 LSB | -0.33 to +0.25 LSB | -0.35 to +0.33 LSB | schematic |
+| Conversion offset before trim (reported) | none | -0.48 LSB | -0.46 LSB | -0.51 LSB | schematic |
+| Power at 1 MS/s, analog and logic | at most 250 uW | 191.8 uW (analog 143.6, gate-level controller 48.2) | | | schematic |
+| SNDR, DNL, agreement with the model | 57 dB, 0.7 LSB, 2 counts | not built | | | model |
+| Controller bench, reset test, flow and slack | no failure, no negative slack | not built | | | |
+
+Rows not met or not built are listed in signoff/pending. The CPU time of each bench at
+one corner, from the same run (8 cores, one thread a run), is below. The 20 mismatch draws
+of the calibration bench dominate, and the signoff run took 27 minutes, about 180
+core-minutes. Reference charge is drawn from the bench and reported apart (0.3 uW).
+
+| Bench | Simulated time | CPU time a run | Runs |
+|---|---|---|---|
+| calibration | 7.6 us | 5.6 min | 3 corners and 20 draws |
+| converter | 10.6 us | 8.8 min | 3 |
+| power (core and gate-level controller decks, run side by side) | 3.6 us and 1.2 us | 6.3 min | 1 |
+| amplifier | 1.15 us | 2.0 min | 3 |
+| calstep | 2.4 us | 40 s | 3, and 3 more with the planted fault |
+| stability | ac | 12 s | 3 |
 
 ## Use
 
@@ -32,6 +64,7 @@ RESULTS_TABLE
 | `make tables` | sweeps the gm/ID, switch and gate-delay tables in tables/ |
 | `make rtl`, `make gl` | the controller for co-simulation, and its gate-level SPICE netlist |
 | `make test` | what CI runs: the unit tests, then `signoff run signoff/sigstep.toml` |
+| `make model`, `make testmode`, `make layout` | not built yet: each stops with a message, and signoff/pending lists it |
 
 `make sim` takes the corners tt, ss and ff, and VDD and TEMP within the specified 1.62 to
 1.98 V and 0 to 110 C. Anything else is refused before a simulation starts.
