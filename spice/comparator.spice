@@ -2,7 +2,7 @@
 
 * clock inversion
 xclkn clkb clk vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the tail and five reset gates
-xclkp clkb clk vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xclkp clkb clk vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the nfet for even edges
 
 * input pair and tail
 xtail tail clkb vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 190 uA at ss (47.6 uA/um, vgs 1.4 V), 4.8 ns at 1 mV and 0.5 V
@@ -12,14 +12,14 @@ xinn dp inn tail vdda sky130_fd_pr__pfet_01v8 w=40 l=0.7 ad=5.8 as=8.7 pd=41.2 p
 * regenerative latch
 xlatchpm om op dm vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.58 as=0.87 pd=5.16 ps=7.74 $ regenerates in under 1 ns at tt
 xlatchpp op om dp vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.58 as=0.87 pd=5.16 ps=7.74 $ regenerates in under 1 ns at tt
-xlatchnm om op vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xlatchnp op om vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlatchnm om op vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the pmos width, set by the pmos-side regeneration
+xlatchnp op om vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the pmos width, set by the pmos-side regeneration
 
 * reset to ground
 * The tail is grounded in reset as well. Left floating, it creeps for microseconds at 110 C
 * after every bit and drags the held top plate through the pair's gate capacitance.
-xresettail tail clkb vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xresetdm dm clkb vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xresettail tail clkb vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ grounds the tail in reset, so it cannot creep and drag the inputs
+xresetdm dm clkb vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clears a few fF in well under the 25 ns reset
 xresetdp dp clkb vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xresetom om clkb vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xresetop op clkb vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -27,13 +27,13 @@ xresetop op clkb vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd
 * set and reset, active low
 * A weak nfet puts the trip point near 1 V, so the common-mode rise of both outputs
 * at the start of evaluation never reaches the latch.
-xsetn setb op vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsetn setb op vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak nfet raises the threshold, so only a settled latch flips it
 xsetp setb op vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xresn resetb om vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xresn resetb om vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak nfet raises the threshold, so only a settled latch flips it
 xresp resetb om vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * nand latch
-xqpa outp setb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqpa outp setb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nand latch, drives one adc bridge or inverter input
 xqpb outp outn vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xqna outp setb qmid vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xqnb qmid outn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
