@@ -1,41 +1,67 @@
 PYTHON ?= python3
 CONFIG := signoff/sigstep.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 VDD ?=
 TEMP ?=
 CORNERS := tt ss ff
 
-.PHONY: all tables sim test pytest signoff clean help model testmode layout
+.PHONY: all gds tables sim test pytest signoff clean help model testmode layout crossings calibration-draws draws-check sim-args
 
-all: rtl gl
+all: rtl gl gds
+
+# cdac2's drawn array, which every bench that holds cdac2 simulates extracted
+gds:
+	$(PYTHON) layout/cdac2.py
 
 -include rtl/Makefile.inc
 
 help:
 	@echo "make sim CORNER=ss VDD=1.62 TEMP=110   converter on transistors, eight DC inputs"
 	@echo "make tables                            gm/ID, switch and delay tables"
+	@echo "make layout                            cdac2 drawn, DRC, LVS and the extracted array simulated"
+	@echo "make crossings                         block benches at the range's crossings, into doc/crossings.rst"
+	@echo "make calibration-draws DRAWS=60        a longer mismatch run of the calibration bench at tt"
 	@echo "make test                              what CI runs"
 
 tables:
 	$(PYTHON) tables/sweep.py
 
-sim: rtl
+# the operating point is checked before anything is built
+sim-args:
 	@mkdir -p build
 	@$(PYTHON) scripts/corner_args.py --corner '$(CORNER)' --vdd '$(VDD)' --temp '$(TEMP)' > build/sim_args
+
+sim: sim-args all
 	signoff sim $(CONFIG) converter $$(cat build/sim_args) --at inputs=8
+
+# outside CI: block benches at the range's crossings, and a longer mismatch run of the calibration
+crossings: all
+	$(PYTHON) scripts/crossings.py --jobs 4
+
+DRAWS ?= 60
+calibration-draws: draws-check all
+	signoff sim $(CONFIG) calibration --corner tt --samples $(DRAWS) -j 8 --out build/calibration-draws
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+draws-check:
+	@case '$(DRAWS)' in ''|*[!0-9]*|0) echo "make calibration-draws: DRAWS=$(DRAWS) is not a whole number above 0" >&2; exit 2;; esac
+
+# every configuration runs, and the target fails if any of them does
 signoff: all
-	signoff run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: pytest signoff
 	@echo "open items (signoff/pending):"
 	@grep -v '^\s*#' signoff/pending | grep -v '^\s*$$' || echo "  none"
 
-model testmode layout:
+model testmode:
 	@echo "make $@: not built yet; signoff/pending lists it" >&2; exit 1
+
+layout: gds
+	signoff run signoff/cdac2.toml
 
 clean:
 	rm -rf build

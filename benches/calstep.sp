@@ -1,5 +1,8 @@
 calstep: second-stage gain at each calibration code
 
+* the comparator is the load, and stays schematic where cdac2 is drawn
+.include $ROOT/spice/comparator.spice
+
 * supplies
 vdda vdda 0 {vdd}
 vssa vssa 0 0

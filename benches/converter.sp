@@ -7,20 +7,25 @@ sigstep converter: power-up from discharged capacitors, calibration, dc inputs b
 
 * differential inputs around 0.25 V, one per conversion after calibration
 * codes 163, 413, 643, 861 (and 77, 323, 525, 963 with inputs=8), three counts beside a stage-1 decision
+* overrange=1 puts an input 8 codes past each end of full scale before an in-range one at the far end
+* (-8, 985, 1031, 105), then before one at the near end (-8, 105, 1031, 985 with inputs=8)
+.param overrange=0
 .param q=0.9473m t0=6.2u
+.param c1={overrange ? -8 : 163} c2={overrange ? 985 : 413} c3={overrange ? 1031 : 643} c4={overrange ? 105 : 861}
+.param c5={overrange ? -8 : 77} c6={overrange ? 105 : 323} c7={overrange ? 1031 : 525} c8={overrange ? 985 : 963}
 .func vd(code) {(code - 512)*q}
 vinp_src vinp_s 0 pwl(0 0.25 {t0} 0.25
-+ {t0+1n} {0.25+vd(163)/2} {t0+1u} {0.25+vd(163)/2} {t0+1u+1n} {0.25+vd(413)/2}
-+ {t0+2u} {0.25+vd(413)/2} {t0+2u+1n} {0.25+vd(643)/2} {t0+3u} {0.25+vd(643)/2}
-+ {t0+3u+1n} {0.25+vd(861)/2} {t0+4u} {0.25+vd(861)/2} {t0+4u+1n} {0.25+vd(77)/2}
-+ {t0+5u} {0.25+vd(77)/2} {t0+5u+1n} {0.25+vd(323)/2} {t0+6u} {0.25+vd(323)/2}
-+ {t0+6u+1n} {0.25+vd(525)/2} {t0+7u} {0.25+vd(525)/2} {t0+7u+1n} {0.25+vd(963)/2})
++ {t0+1n} {0.25+vd(c1)/2} {t0+1u} {0.25+vd(c1)/2} {t0+1u+1n} {0.25+vd(c2)/2}
++ {t0+2u} {0.25+vd(c2)/2} {t0+2u+1n} {0.25+vd(c3)/2} {t0+3u} {0.25+vd(c3)/2}
++ {t0+3u+1n} {0.25+vd(c4)/2} {t0+4u} {0.25+vd(c4)/2} {t0+4u+1n} {0.25+vd(c5)/2}
++ {t0+5u} {0.25+vd(c5)/2} {t0+5u+1n} {0.25+vd(c6)/2} {t0+6u} {0.25+vd(c6)/2}
++ {t0+6u+1n} {0.25+vd(c7)/2} {t0+7u} {0.25+vd(c7)/2} {t0+7u+1n} {0.25+vd(c8)/2})
 vinn_src vinn_s 0 pwl(0 0.25 {t0} 0.25
-+ {t0+1n} {0.25-vd(163)/2} {t0+1u} {0.25-vd(163)/2} {t0+1u+1n} {0.25-vd(413)/2}
-+ {t0+2u} {0.25-vd(413)/2} {t0+2u+1n} {0.25-vd(643)/2} {t0+3u} {0.25-vd(643)/2}
-+ {t0+3u+1n} {0.25-vd(861)/2} {t0+4u} {0.25-vd(861)/2} {t0+4u+1n} {0.25-vd(77)/2}
-+ {t0+5u} {0.25-vd(77)/2} {t0+5u+1n} {0.25-vd(323)/2} {t0+6u} {0.25-vd(323)/2}
-+ {t0+6u+1n} {0.25-vd(525)/2} {t0+7u} {0.25-vd(525)/2} {t0+7u+1n} {0.25-vd(963)/2})
++ {t0+1n} {0.25-vd(c1)/2} {t0+1u} {0.25-vd(c1)/2} {t0+1u+1n} {0.25-vd(c2)/2}
++ {t0+2u} {0.25-vd(c2)/2} {t0+2u+1n} {0.25-vd(c3)/2} {t0+3u} {0.25-vd(c3)/2}
++ {t0+3u+1n} {0.25-vd(c4)/2} {t0+4u} {0.25-vd(c4)/2} {t0+4u+1n} {0.25-vd(c5)/2}
++ {t0+5u} {0.25-vd(c5)/2} {t0+5u+1n} {0.25-vd(c6)/2} {t0+6u} {0.25-vd(c6)/2}
++ {t0+6u+1n} {0.25-vd(c7)/2} {t0+7u} {0.25-vd(c7)/2} {t0+7u+1n} {0.25-vd(c8)/2})
 rinp vinp_s vinp 50
 rinn vinn_s vinn 50
 

@@ -62,6 +62,14 @@ rxn xn vcm 1e9
 rtp tp2 vrefp 1e9
 rtn tn2 vrefp 1e9
 
+* The ota's offset-storage gates and cmfb node hold charge alone as well, and are tied here
+* by name rather than in the cell, which every transient deck simulates. .option rshunt
+* would tie them to ground instead, which turns the cmfb off and rails the outputs.
+rgatep xota.gatep vrefp 1e9
+rgaten xota.gaten vrefp 1e9
+rcmfbp xota.cmfb outp 1e9
+rcmfbn xota.cmfb outn 1e9
+
 .control
 op
 let supply = v(vdda)

@@ -2,9 +2,11 @@
 """Residual inter-stage gain after self-calibration, from the calibration bench's node voltages.
 
 The two measurement cycles leave the stage-2 top plates at plus and minus one stage-1 LSB
-times the residue gain. The first 8 q step of the next conversion, taken with the applied
-code, gives the stage-2 count. Their ratio over 16 is the calibrated gain ratio. The
-stage-2 decisions of the measurement cycles are decoded again to give the delta code.
+times the residue gain. The stage-2 count q is the whole span that the stage-2 steps of a
+conversion cover, divided by their weights in q, so a stray on one group moves it by that
+group's share alone. Residue over 16 q, with q from the first conversion after the code is
+applied, is the calibrated gain ratio. With q from the measurement cycles it is r at code 0.
+The stage-2 decisions of the measurement cycles are decoded again to give the delta code.
 """
 import os
 import sys
@@ -16,6 +18,8 @@ COLUMNS = ["time", "clk", "s2_trk", "cmp2", "cal_busy", "cal3", "cal2", "cal1", 
 HOLD_DELAY = 15e-9  # after tracking ends, before the first evaluation
 STEP_DELAY = 20e-9  # after a clock edge, while the comparator is in reset
 DECISIONS = 11  # six comparisons, then the half-LSB one five times
+CONVERSION_WEIGHTS = (8, 8, 4, 2, 1)  # stage-2 steps of a conversion, in q
+MEASUREMENT_WEIGHTS = (8, 8, 4, 2, 1, 0.5)  # with the half-q step of a measurement cycle
 
 
 def half_lsb_code(table, track_end, period, level):
@@ -27,6 +31,14 @@ def half_lsb_code(table, track_end, period, level):
     d2 = 16 * bits[0] + 16 * bits[1] + 8 * bits[2] + 4 * bits[3] + 2 * bits[4] + bits[5]
     majority = 1 if sum(bits[6:]) >= 3 else 0
     return 2 * d2 + majority
+
+
+def unit_step(table, track_end, period, weights):
+    """Volts per q at the top plates: the sum of the step sizes over the sum of their weights."""
+    levels = [value_at(table["time"], table["top2"], track_end + index * period + STEP_DELAY)
+              for index in range(len(weights) + 1)]
+    span = sum(abs(after - before) for before, after in zip(levels, levels[1:]))
+    return span / sum(weights)
 
 
 def evaluate(table, swing):
@@ -52,10 +64,10 @@ def evaluate(table, swing):
     plus = value_at(times, table["top2"], plus_end + HOLD_DELAY)
     minus = value_at(times, table["top2"], minus_end + HOLD_DELAY)
     residue = (plus - minus) / 2
-    first = value_at(times, table["top2"], converted_end + STEP_DELAY)
-    second = value_at(times, table["top2"], converted_end + period + STEP_DELAY)
-    step = abs(second - first) / 8
-    if residue <= 0 or step <= 0:
+    step = unit_step(table, converted_end, period, CONVERSION_WEIGHTS)
+    step_code0 = (unit_step(table, plus_end, period, MEASUREMENT_WEIGHTS)
+                  + unit_step(table, minus_end, period, MEASUREMENT_WEIGHTS)) / 2
+    if residue <= 0 or step <= 0 or step_code0 <= 0:
         raise ScoreError(f"no usable residue ({residue:.4g} V) or step ({step:.4g} V)")
     ratio = residue / (16 * step)
 
@@ -66,6 +78,7 @@ def evaluate(table, swing):
     return {
         "gain_error_pct": (ratio - 1) * 100,
         "ratio": ratio,
+        "ratio_code0": residue / (16 * step_code0),
         "delta": delta,
         "code": code,
         "residue_mv": residue * 1e3,
@@ -87,6 +100,7 @@ def main(argv=None):
         return 1
     print(f"gain_error_pct = {figures['gain_error_pct']:.3f}")
     print(f"ratio = {figures['ratio']:.4f}")
+    print(f"ratio_code0 = {figures['ratio_code0']:.4f}")
     print(f"delta = {figures['delta']}")
     print(f"code = {figures['code']}")
     print(f"residue_mv = {figures['residue_mv']:.3f}")

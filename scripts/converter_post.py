@@ -3,7 +3,8 @@
 
 Reads converter.txt (wrdata of the bench's digital outputs and input) and run.log (the
 dac_slope figure of the bench's cdac1 reference) from the run folder, and prints
-code_error_lsb for each converted input, offset_lsb and fit_gain.
+code_error_lsb for each converted input, offset_lsb and fit_gain. An input whose line
+lies past an end of the code range must give that end code.
 """
 import os
 import sys
@@ -12,6 +13,7 @@ from pathlib import Path
 from waveform import ScoreError, falling_edges, read_figure, read_table, rising_edges, value_at
 
 MIDSCALE = 512
+TOP_CODE = 1023
 THRESHOLD = 0.5  # share of the logic swing
 COLUMNS = ["dvalid", "cal_busy", "s1_smp", "vin"] + [f"dout{bit}" for bit in range(9, -1, -1)]
 
@@ -42,20 +44,36 @@ def conversions(table, swing):
     return result
 
 
+def past_full_scale(vin, slope):
+    """True where the DAC's line puts the input outside the code range."""
+    ideal = MIDSCALE + slope * vin
+    return ideal < 0 or ideal > TOP_CODE
+
+
 def score(points, slope):
-    """Offset-only fit on the DAC's slope, and the gain a full fit would take."""
-    if not points:
-        raise ScoreError("no points to score")
-    residuals = [code - MIDSCALE - slope * vin for vin, code in points]
+    """Offset-only fit on the DAC's slope over the in-range points, and the gain a full fit would take.
+
+    An input past full scale stays out of the fit and is scored against its end code, or
+    against the line where the fitted offset brings the line back inside the range.
+    """
+    inside = [(vin, code) for vin, code in points if not past_full_scale(vin, slope)]
+    if not inside:
+        raise ScoreError("no in-range points to score")
+    residuals = [code - MIDSCALE - slope * vin for vin, code in inside]
     offset = sum(residuals) / len(residuals)
-    errors = [residual - offset for residual in residuals]
+    errors = []
+    for vin, code in points:
+        expected = MIDSCALE + offset + slope * vin
+        if past_full_scale(vin, slope):
+            expected = min(max(expected, 0), TOP_CODE)
+        errors.append(code - expected)
     gain = float("nan")
-    if len(points) > 1:
-        mean_vin = sum(vin for vin, _ in points) / len(points)
-        mean_code = sum(code for _, code in points) / len(points)
-        spread = sum((vin - mean_vin) ** 2 for vin, _ in points)
+    if len(inside) > 1:
+        mean_vin = sum(vin for vin, _ in inside) / len(inside)
+        mean_code = sum(code for _, code in inside) / len(inside)
+        spread = sum((vin - mean_vin) ** 2 for vin, _ in inside)
         if spread > 0:
-            fitted = sum((vin - mean_vin) * (code - mean_code) for vin, code in points) / spread
+            fitted = sum((vin - mean_vin) * (code - mean_code) for vin, code in inside) / spread
             gain = fitted / slope
     return errors, offset, gain
 
@@ -75,7 +93,8 @@ def main(argv=None):
         print(f"converter_post: {error}", file=sys.stderr)
         return 1
     for (vin, code), error in zip(points, errors):
-        print(f"* vin {vin * 1e3:.3f} mV, code {code}")
+        note = ", past full scale" if past_full_scale(vin, slope) else ""
+        print(f"* vin {vin * 1e3:.3f} mV, code {code}{note}")
         print(f"code_error_lsb = {error:.4f}")
     print(f"offset_lsb = {offset:.4f}")
     print(f"fit_gain = {gain:.5f}")

@@ -2,10 +2,19 @@
 """Check make sim's CORNER, VDD and TEMP and print the matching signoff sim options."""
 import argparse
 import sys
+import tomllib
+from pathlib import Path
 
 CORNERS = ("tt", "ss", "ff")
 VDD_RANGE = (1.62, 1.98)
 TEMP_RANGE = (0.0, 110.0)
+LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "sigstep.limits.toml"
+
+
+def corner_temperature(corner):
+    with open(LIMITS, "rb") as handle:
+        corners = tomllib.load(handle)["corner"]
+    return next(float(entry["temp"]) for entry in corners if entry["name"] == corner)
 
 
 def number(text, name, low, high):
@@ -29,8 +38,10 @@ def main(argv=None):
     options = ["--corner", args.corner]
     if args.vdd:
         options += ["--at", f"vdd={number(args.vdd, 'VDD', *VDD_RANGE):g}"]
-    if args.temp:
-        options += ["--at", f"temp={number(args.temp, 'TEMP', *TEMP_RANGE):g}"]
+    # Temperature and input pattern are always given, so that signoff sim runs this one
+    # point and not also the operating points of other converter rows.
+    temp = number(args.temp, "TEMP", *TEMP_RANGE) if args.temp else corner_temperature(args.corner)
+    options += ["--at", f"temp={temp:g}", "--at", "overrange=0"]
     print(" ".join(options))
     return 0
 

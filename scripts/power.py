@@ -3,7 +3,8 @@
 
 Runs benches/power_analog.sp and benches/power_logic.sp in $SIGNOFF_DIR with signoff's
 header and cell netlists (the kit's cells extracted from their layouts), and prints total_uw
-with its parts.
+with its parts. The clock pins' power comes from the clock source of the logic deck, where a
+clock buffer on vddd would draw it, and is counted in the total.
 """
 import os
 import re
@@ -84,6 +85,18 @@ def pick(figures, name, deck):
     return figures[name]
 
 
+def totals(analog, logic):
+    """The figures that the bench prints, from the two decks' own figures."""
+    parts = {
+        "analog_uw": pick(analog, "analog_uw", "power_analog"),
+        "logic_uw": pick(logic, "logic_uw", "power_logic"),
+        "clock_uw": pick(logic, "clock_uw", "power_logic"),
+        "reference_uw": pick(analog, "ref_uw", "power_analog"),
+    }
+    parts["total_uw"] = parts["analog_uw"] + parts["logic_uw"] + parts["clock_uw"]
+    return parts
+
+
 def main():
     try:
         folder = Path(environment("SIGNOFF_DIR"))
@@ -100,16 +113,12 @@ def main():
             "power_logic": start("power_logic", compose(ROOT / "benches/power_logic.sp", [header, netlist]), folder),
         }
         analog, logic = (finish(name, process, folder) for name, process in runs.items())
-        analog_uw = pick(analog, "analog_uw", "power_analog")
-        reference_uw = pick(analog, "ref_uw", "power_analog")
-        logic_uw = pick(logic, "logic_uw", "power_logic")
+        parts = totals(analog, logic)
     except PowerError as error:
         print(f"power: {error}", file=sys.stderr)
         return 1
-    print(f"analog_uw = {analog_uw:.2f}")
-    print(f"logic_uw = {logic_uw:.2f}")
-    print(f"reference_uw = {reference_uw:.2f}")
-    print(f"total_uw = {analog_uw + logic_uw:.2f}")
+    for name, value in parts.items():
+        print(f"{name} = {value:.2f}")
     return 0
 
 

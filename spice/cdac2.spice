@@ -2,12 +2,13 @@
 
 * The main array sits behind a 14-unit attenuation capacitor and is reset to vcm while
 * tracking. Placed on the top plate itself, an 8 q step would need a fractional 3.1 units.
+* Wiring comes from the extraction of the drawn array, so this netlist alone reads r near 1.0.
 
 * positive tracking switch
 xtracknp tp trk inp vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ron 2.7k at 0.5 V ss, 1.6 ns on 0.55 pF
 xtrackpp tp trkb inp vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches the nfet for injection
 
-* positive scaling capacitor, r 1.16 at code 0
+* positive scaling capacitor, 20 units put delta 71 to 77 at the corners on the extracted array
 xscalep_0 tp vssa sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xscalep_1 tp vssa sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xscalep_2 tp vssa sky130_fd_pr__cap_mim_m3_1 w=2 l=2
@@ -28,11 +29,6 @@ xscalep_16 tp vssa sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xscalep_17 tp vssa sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xscalep_18 tp vssa sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xscalep_19 tp vssa sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xscalep_20 tp vssa sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xscalep_21 tp vssa sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xscalep_22 tp vssa sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xscalep_23 tp vssa sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xscalep_24 tp vssa sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 * positive calibration array
 xcalp0_0 tp kp0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
@@ -95,7 +91,8 @@ xcp3_3 ap dp3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcp2_0 ap dp2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcp2_1 ap dp2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcp1_0 ap dp1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xbridgep bp ap sky130_fd_pr__cap_mim_m3_1 w=2.16 l=2.16 $ 1.15 units, one unit plus the bridge node's own load
+xbridgep_0 ap bp sky130_fd_pr__cap_mim_m3_1 w=2.16 l=2.16 $ with _1, 1.98 units: one unit plus the 9 fF of bp wiring in extraction
+xbridgep_1 ap bp sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 $ outboard part, set on the extracted array for the half-q step
 xcp0_0 bp dp0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xresetap ap trk vcm vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size, settles in tracking
 xresetbp bp trk vcm vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size, settles in tracking
@@ -124,7 +121,7 @@ xlp0 dp0 l0 vrefn vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 xtracknn tn trk inn vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ron 2.7k at 0.5 V ss, 1.6 ns on 0.55 pF
 xtrackpn tn trkb inn vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches the nfet for injection
 
-* negative scaling capacitor, r 1.16 at code 0
+* negative scaling capacitor, 20 units put delta 71 to 77 at the corners on the extracted array
 xscalen_0 tn vssa sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xscalen_1 tn vssa sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xscalen_2 tn vssa sky130_fd_pr__cap_mim_m3_1 w=2 l=2
@@ -145,11 +142,6 @@ xscalen_16 tn vssa sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xscalen_17 tn vssa sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xscalen_18 tn vssa sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xscalen_19 tn vssa sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xscalen_20 tn vssa sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xscalen_21 tn vssa sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xscalen_22 tn vssa sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xscalen_23 tn vssa sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xscalen_24 tn vssa sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 * negative calibration array
 xcaln0_0 tn kn0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
@@ -212,7 +204,8 @@ xcn3_3 an dn3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcn2_0 an dn2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcn2_1 an dn2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcn1_0 an dn1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xbridgen bn an sky130_fd_pr__cap_mim_m3_1 w=2.16 l=2.16 $ 1.15 units, one unit plus the bridge node's own load
+xbridgen_0 an bn sky130_fd_pr__cap_mim_m3_1 w=2.16 l=2.16 $ with _1, 1.98 units: one unit plus the 9 fF of bn wiring in extraction
+xbridgen_1 an bn sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 $ outboard part, set on the extracted array for the half-q step
 xcn0_0 bn dn0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xresetan an trk vcm vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size, settles in tracking
 xresetbn bn trk vcm vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size, settles in tracking
@@ -236,21 +229,5 @@ xln1 dn1 l1 vrefp vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 xmn0 dn0 m0 vcm vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xhn0 dn0 h0 vrefn vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xln0 dn0 l0 vrefp vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* wire loads, estimated
-cwiretp tp vssa 10f $ top-plate routing
-cwireap ap vssa 4f $ attenuated-node routing
-cwirebp bp vssa 1f $ bridge-node routing
-cwirekp0 kp0 vssa 0.4f $ calibration bottom-plate routing, 0.4 fF a unit
-cwirekp1 kp1 vssa 0.8f $ calibration bottom-plate routing, 0.4 fF a unit
-cwirekp2 kp2 vssa 1.6f $ calibration bottom-plate routing, 0.4 fF a unit
-cwirekp3 kp3 vssa 3.2f $ calibration bottom-plate routing, 0.4 fF a unit
-cwiretn tn vssa 10f $ top-plate routing
-cwirean an vssa 4f $ attenuated-node routing
-cwirebn bn vssa 1f $ bridge-node routing
-cwirekn0 kn0 vssa 0.4f $ calibration bottom-plate routing, 0.4 fF a unit
-cwirekn1 kn1 vssa 0.8f $ calibration bottom-plate routing, 0.4 fF a unit
-cwirekn2 kn2 vssa 1.6f $ calibration bottom-plate routing, 0.4 fF a unit
-cwirekn3 kn3 vssa 3.2f $ calibration bottom-plate routing, 0.4 fF a unit
 
 .ends cdac2

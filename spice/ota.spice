@@ -3,8 +3,8 @@
 
 * input pair
 xtail tail vbp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=58 mult=58 $ 58 uA, w/l of 4 as at 0.25 uA/um on the l 1.0 row, l 2 for matching
-xinp pairn gatep tail tail sky130_fd_pr__pfet_01v8 w=96 l=0.2 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ gm/ID 15.7 at 0.3 uA/um (tt, l 0.18 and 0.25 rows)
-xinn pairp gaten tail tail sky130_fd_pr__pfet_01v8 w=96 l=0.2 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ gm/ID 15.7 at 0.3 uA/um (tt, l 0.18 and 0.25 rows)
+xinp pairn gatep tail tail sky130_fd_pr__pfet_01v8 w=192 l=0.2 ad=55.68 as=55.68 pd=384.58 ps=384.58 $ 38 um2 for an offset sigma near 2 mV, which offset storage passes once
+xinn pairp gaten tail tail sky130_fd_pr__pfet_01v8 w=192 l=0.2 ad=55.68 as=55.68 pd=384.58 ps=384.58 $ 38 um2 for an offset sigma near 2 mV, which offset storage passes once
 
 * The input drains are cascoded by pfets whose gates sit at ground, so each drain rests
 * one source-gate voltage above ground and the pair keeps 0.4 V or more across it. The
@@ -24,7 +24,8 @@ xtopp topp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.5
 xpcasn coren vbpc topn vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4 $ gm/gds 117 at 0.5 uA/um (tt, l 0.5 row)
 xpcasp corep vbpc topp vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4 $ gm/gds 117 at 0.5 uA/um (tt, l 0.5 row)
 
-* Loop probes for the stability testbench. They are 0 V in every other use.
+* Loop probes for the stability testbench, 0 V in every other use. Each is a short that
+* the layout draws as a wire, so LVS reads corep and outp as one net (coren and outn too).
 vprobep corep outp 0
 vproben coren outn 0
 
@@ -42,9 +43,11 @@ xrstdn gaten orstb gaten vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58
 xholdp sump orst vcm vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 670 ohm at 0.25 V (ss)
 xholdn sumn orst vcm vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 670 ohm at 0.25 V (ss)
 
-* offset storage, 1.47 pF against 85 fF of gate
-xcosp gatep sump sky130_fd_pr__cap_mim_m3_1 w=27 l=27
-xcosn gaten sumn sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+* Offset storage, sized for the noise it freezes when orst falls, which reaches stage 2
+* times (C1 + Cp1) / Cf. The reset switch leaves about kT/Cos on each gate, so Cos grew
+* instead of the output load: 13 pF more on the outputs of a 1.5 pF Cos still left 0.36 mV.
+xcosp gatep sump sky130_fd_pr__cap_mim_m3_1 w=47 l=47 $ 4.4 pF, 0.31 mV frozen at the stage-2 input (tt, estimate from .noise)
+xcosn gaten sumn sky130_fd_pr__cap_mim_m3_1 w=47 l=47 $ 4.4 pF, 0.31 mV frozen at the stage-2 input (tt, estimate from .noise)
 
 * feedback, 16 units a side
 xcfp0 sump outn sky130_fd_pr__cap_mim_m3_1 w=4 l=4
@@ -118,14 +121,6 @@ xpon outn pre vcmo vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 xponb outn preb vcmo vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpctl cmfb pre vbn vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpctlb cmfb preb vbn vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* The gates and the cmfb node hold charge only, so 1 Gohm ties give them an operating point
-* for ac analysis. Each carries 50 pA at most in use. Junction leakage at 110 C would swamp
-* 1 Tohm ties.
-rdcgp gatep vcmo 1e9
-rdcgn gaten vcmo 1e9
-rdccp cmfb outp 1e9
-rdccn cmfb outn 1e9
 
 * wire loads
 cwsp sump vssa 10f $ summing node, 16 cf units and cos

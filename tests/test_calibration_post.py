@@ -16,27 +16,41 @@ def decisions_to_levels(end, bits):
     return [(end + (index + 1) * PERIOD - 10e-9, bit) for index, bit in enumerate(bits)]
 
 
-def table(plus=0.080, minus=-0.070, first=0.020, second=-0.0175, plus_bits=None, minus_bits=None, code=5):
+def walk(start, unit, weights, signs):
+    """Top-plate levels after each stage-2 step: start, then one weighted step a period."""
+    levels = [start]
+    for weight, sign in zip(weights, signs):
+        levels.append(levels[-1] + sign * weight * unit)
+    return levels
+
+
+def table(plus=0.080, minus=-0.070, unit=0.0046875, unit_code0=None, signs=(-1, 1, -1, 1, -1, 1),
+          plus_bits=None, minus_bits=None, code=5, heavy_first=1.0):
     plus_bits = plus_bits or [1, 1, 0, 0, 1, 0, 1, 1, 0, 1, 1]
     minus_bits = minus_bits or [0, 0, 1, 1, 0, 1, 0, 0, 1, 0, 0]
+    unit_code0 = unit if unit_code0 is None else unit_code0
     changes = sorted(decisions_to_levels(PLUS_END, plus_bits) + decisions_to_levels(MINUS_END, minus_bits))
+    measurement = (8 * heavy_first, 8, 4, 2, 1, 0.5)
+    conversion = (8 * heavy_first, 8, 4, 2, 1)
+    windows = [
+        (PLUS_END, walk(plus, unit_code0, measurement, signs)),
+        (MINUS_END, walk(minus, unit_code0, measurement, [-sign for sign in signs])),
+        (CONVERTED_END, walk(0.020, unit, conversion, signs)),
+    ]
     rows = []
     step = 1e-9
     for index in range(int(3000e-9 / step)):
         time = index * step
-        if time < MINUS_END:
-            top = plus
-        elif time < CONVERTED_END:
-            top = minus
-        elif time < CONVERTED_END + PERIOD:
-            top = first
-        else:
-            top = second
+        top = plus
+        for end, levels in windows:
+            if time >= end - 3 * PERIOD:
+                steps_taken = max(0, min(len(levels) - 1, int((time - end - 5e-9) // PERIOD)))
+                top = levels[steps_taken] if time >= end else levels[0]
         level = 0
         for when, bit in changes:
             if when <= time:
                 level = bit
-        tracking = any(end - 3 * PERIOD <= time < end for end in (PLUS_END, MINUS_END, CONVERTED_END))
+        tracking = any(end - 3 * PERIOD <= time < end for end, _ in windows)
         row = {
             "time": time,
             "clk": SWING if (time % PERIOD) < PERIOD / 2 else 0.0,
@@ -63,11 +77,13 @@ def figures(capsys):
 
 
 def test_known_ratio(tmp_path, capsys):
-    # residue 75 mV over one LSB1, step 37.5 mV over 8 q: ratio 75 / (16 * 4.6875) = 1
+    # residue 75 mV over one LSB1, 4.6875 mV a q: ratio 75 / (16 * 4.6875) = 1
     assert post.main([str(write(tmp_path))]) == 0
     result = figures(capsys)
     assert result["gain_error_pct"] == pytest.approx(0.0, abs=0.01)
+    assert result["ratio_code0"] == pytest.approx(1.0, abs=1e-4)
     assert result["residue_mv"] == pytest.approx(75.0, abs=0.01)
+    assert result["step_mv"] == pytest.approx(4.6875, abs=1e-3)
     assert result["code"] == 5
 
 
@@ -76,14 +92,28 @@ def test_two_percent_high_and_offset_free(tmp_path, capsys):
     assert figures(capsys)["gain_error_pct"] == pytest.approx(2.0, abs=0.01)
 
 
-def test_step_of_either_sign(tmp_path, capsys):
-    assert post.main([str(write(tmp_path, first=-0.0175, second=0.020))]) == 0
+def test_ratio_at_code0_apart_from_applied_code(tmp_path, capsys):
+    # code 0 has 15% smaller steps than the applied code, so r reads 1.15 there and 1 after
+    assert post.main([str(write(tmp_path, unit_code0=0.0046875 / 1.15))]) == 0
+    result = figures(capsys)
+    assert result["ratio_code0"] == pytest.approx(1.15, abs=1e-4)
+    assert result["gain_error_pct"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_steps_of_either_sign(tmp_path, capsys):
+    assert post.main([str(write(tmp_path, signs=(1, -1, 1, 1, -1, -1)))]) == 0
     assert figures(capsys)["gain_error_pct"] == pytest.approx(0.0, abs=0.01)
 
 
-def test_halved_step_doubles_ratio(tmp_path, capsys):
-    assert post.main([str(write(tmp_path, second=0.020 - 0.01875))]) == 0
+def test_halved_steps_double_ratio(tmp_path, capsys):
+    assert post.main([str(write(tmp_path, unit=0.0046875 / 2))]) == 0
     assert figures(capsys)["gain_error_pct"] == pytest.approx(100.0, abs=0.1)
+
+
+def test_heavy_group_moves_ratio_by_its_share(tmp_path, capsys):
+    # the first 8 q group 3% heavy adds 0.24 q to a 23 q span, so the ratio falls 1.03%
+    assert post.main([str(write(tmp_path, heavy_first=1.03))]) == 0
+    assert figures(capsys)["gain_error_pct"] == pytest.approx(100 * (23 / 23.24 - 1), abs=0.01)
 
 
 def test_delta_from_decisions(tmp_path, capsys):

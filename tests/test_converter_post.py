@@ -128,3 +128,62 @@ def test_unfinished_calibration_fails(tmp_path, capsys):
     (folder / "converter.txt").write_text("\n".join([lines[0]] + [" ".join(row) for row in rows]) + "\n")
     assert post.main([str(folder)]) == 1
     assert "cal_busy" in capsys.readouterr().err
+
+
+def test_end_codes_past_full_scale(tmp_path, capsys):
+    points = [(-0.5, 0), (-0.3, round(post.MIDSCALE + 2 + SLOPE * -0.3)),
+              (0.5, post.TOP_CODE), (0.3, round(post.MIDSCALE + 2 + SLOPE * 0.3))]
+    assert post.main([str(run_folder(tmp_path, points))]) == 0
+    out = capsys.readouterr().out
+    errors = [float(line.split("=")[1]) for line in out.splitlines() if line.startswith("code_error_lsb")]
+    assert len(errors) == 4
+    assert errors[0] == pytest.approx(0) and errors[2] == pytest.approx(0)
+    assert max(abs(error) for error in errors) < 0.6
+    assert out.count("past full scale") == 2
+    offset = float(next(line for line in out.splitlines() if line.startswith("offset_lsb")).split("=")[1])
+    assert offset == pytest.approx(2, abs=0.5)
+
+
+def test_points_past_full_scale_stay_out_of_the_fit():
+    inside = [(vin, post.MIDSCALE + 3 + SLOPE * vin) for vin in (-0.3, 0.3)]
+    _, offset, gain = post.score(inside, SLOPE)
+    _, offset_with_ends, gain_with_ends = post.score(inside + [(-0.5, 0), (0.5, post.TOP_CODE)], SLOPE)
+    assert offset_with_ends == pytest.approx(offset) == pytest.approx(3)
+    assert gain_with_ends == pytest.approx(gain) == pytest.approx(1)
+
+
+def test_missed_end_code_in_either_order():
+    for end_vin, end_code, wrong_code in ((-0.5, 0, 9), (0.5, post.TOP_CODE, post.TOP_CODE - 9)):
+        inside = (-end_vin * 0.6, post.MIDSCALE - SLOPE * end_vin * 0.6)
+        for points in ([(end_vin, wrong_code), inside], [inside, (end_vin, wrong_code)]):
+            index = points.index((end_vin, wrong_code))
+            errors, offset, _ = post.score(points, SLOPE)
+            assert offset == pytest.approx(0)
+            assert errors[index] == pytest.approx(wrong_code - end_code)
+            assert max(range(2), key=lambda i: abs(errors[i])) == index
+
+
+def test_line_inside_range_after_offset_is_scored_on_the_line():
+    points = [(-0.49, 0), (-0.3, post.MIDSCALE + 20 + SLOPE * -0.3)]
+    errors, offset, _ = post.score(points, SLOPE)
+    assert offset == pytest.approx(20)
+    assert errors[0] == pytest.approx(-(post.MIDSCALE + 20 - SLOPE * 0.49))
+
+
+def test_only_points_past_full_scale_fail(tmp_path, capsys):
+    folder = run_folder(tmp_path, [(-0.5, 0), (0.5, post.TOP_CODE)])
+    assert post.main([str(folder)]) == 1
+    assert "no in-range points" in capsys.readouterr().err
+
+
+def test_garbled_input_past_full_scale_fails(tmp_path, capsys):
+    folder = run_folder(tmp_path, [(-0.5, 0), (0.1, round(post.MIDSCALE + SLOPE * 0.1))])
+    lines = (folder / "converter.txt").read_text().splitlines()
+    names = lines[0].split()
+    column = names.index("vin")
+    rows = [line.split() for line in lines[1:]]
+    target = next(number for number, row in enumerate(rows) if float(row[column]) == -0.5)
+    rows[target + 40][column] = "-5.0000oo-01"
+    (folder / "converter.txt").write_text("\n".join([lines[0]] + [" ".join(row) for row in rows]) + "\n")
+    assert post.main([str(folder)]) == 1
+    assert "not a number" in capsys.readouterr().err

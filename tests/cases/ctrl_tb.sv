@@ -1,10 +1,3 @@
-`ifndef CAL_N
-  `define CAL_N 57.6
-`endif
-`ifndef CAL_R0
-  `define CAL_R0 1.16
-`endif
-
 `timescale 1ns/1ps
 
 module ctrl_tb;
@@ -213,12 +206,13 @@ module ctrl_tb;
     return code < 0 ? 0 : code > 1023 ? 1023 : code;
   endfunction
 
+  // the table's own arithmetic is tested against hand-worked cases in tests/test_ctrl.py
+  `include "sigstep_caltable.svh"
+
   function automatic int table_code(int delta);
-    real nearest;
     if (delta < 64) return 0;
     if (delta > 88) return 15;
-    nearest = $floor(`CAL_N / `CAL_R0 * (delta / 64.0 - 1.0) + 0.5);
-    return nearest > 15 ? 15 : int'(nearest);
+    return int'(caltable_code(7'(delta)));
   endfunction
 
   task automatic next_tracking();
