@@ -6,7 +6,7 @@ VDD ?=
 TEMP ?=
 CORNERS := tt ss ff
 
-.PHONY: all gds tables sim test pytest signoff clean help model testmode layout crossings calibration-draws draws-check sim-args
+.PHONY: all gds tables sim test pytest signoff clean help model testmode layout crossings calibration-draws draws-check sim-args picture
 
 all: rtl gl gds
 
@@ -40,8 +40,9 @@ crossings: all
 	$(PYTHON) scripts/crossings.py --jobs 4
 
 DRAWS ?= 60
+JOBS ?= 8
 calibration-draws: draws-check all
-	signoff sim $(CONFIG) calibration --corner tt --samples $(DRAWS) -j 8 --out build/calibration-draws
+	signoff sim $(CONFIG) calibration --corner tt --samples $(DRAWS) -j $(JOBS) --out build/calibration-draws
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -62,6 +63,10 @@ model testmode:
 
 layout: gds
 	signoff run signoff/cdac2.toml
+
+# doc/cdac2_layout.png, the drawn array as KLayout shows it
+picture: gds
+	klayout -zz -r layout/png.py -rd gds=build/layout/cdac2.gds -rd png=doc/cdac2_layout.png
 
 clean:
 	rm -rf build

@@ -1,4 +1,4 @@
-sigstep analog supply power over two normal conversions
+sigstep analog supply power over two normal conversions once the bias has started
 
 .include $ROOT/spice/sigstep.spice
 .include $ROOT/benches/fixture.spice
@@ -16,12 +16,13 @@ rinn vinn_s vinn 50
 .control
 option noinit
 save vdda_src#branch vddd_src#branch vrefp_src#branch vcm_src#branch vrefn_src#branch
-tran 0.5n 3.6u 0 2n uic
-* conversions 1 and 2 after reset, before calibration starts
-meas tran analog_a avg vdda_src#branch from=1.57u to=3.57u
-meas tran analog_d avg vddd_src#branch from=1.57u to=3.57u
-meas tran refp avg vrefp_src#branch from=1.57u to=3.57u
-meas tran refcm avg vcm_src#branch from=1.57u to=3.57u
+tran 0.5n 8.6u 0 2n uic
+* Conversions 6 and 7 after reset, the first two after calibration. The 2 uA reference takes
+* about 3.5 us to charge the tail gates from a cold start, so earlier conversions read low.
+meas tran analog_a avg vdda_src#branch from=6.57u to=8.57u
+meas tran analog_d avg vddd_src#branch from=6.57u to=8.57u
+meas tran refp avg vrefp_src#branch from=6.57u to=8.57u
+meas tran refcm avg vcm_src#branch from=6.57u to=8.57u
 let analog_uw = -(analog_a + analog_d) * supply * 1e6
 let vdda_uw = -analog_a * supply * 1e6
 let vddd_uw = -analog_d * supply * 1e6

@@ -31,8 +31,10 @@ residue (D+ cycle) and then minus one (D- cycle). The second stage resolves
 each to half an LSB, taking the last comparison five times under a majority
 vote. The delta D+ - D- is 64 r, free of the amplifier's and comparator's
 offsets. A table maps it to the code k of the 4-bit calibration array on the
-second-stage top plates, k = round((N0 / r0)(delta / 64 - 1)), because the
-top-plate capacitance N, which sets the second-stage step, moves with r. The
+second-stage top plates. Code k takes c_k units off a top plate of N, and c_k
+comes from the gain steps measured on the extracted array at tt. Because N,
+which sets the second-stage step, moves with r, the table takes N = N0 r / r0
+at r = delta / 64 and picks the code whose r (N - c_k) / N lies nearest 1. The
 code changes only while the second stage tracks.
 
 Ports
@@ -83,12 +85,16 @@ Design values
    * - Full scale
      - plus or minus 0.5 a1 V differential, a1 = 0.973 at tt
    * - Residue amplifier
-     - folded cascode, input pair 96/0.2 um, Cos 1.47 pF, Cf 16 units
+     - folded cascode, input pair 192/0.2 um, Cos 4.4 pF, Cf 16 units
    * - Stage-2 unit
      - 2 x 2 um cap_mim_m3_1, also the calibration unit
+   * - Stage-2 scaling capacitor Cvd
+     - 20 units a side
    * - Stage-2 top plate N at code 0
-     - 54.6 units at tt (57.6 with the junctions that removed groups leave)
+     - 53.2 units at tt, extracted (calstep), counting what removed groups leave
    * - Gain ratio r at code 0
-     - 1.16 at tt
+     - 1.15 at tt, extracted (calibration bench)
+   * - Drawn cdac2
+     - 16,218 um2, both sides mirrored about one axis
    * - Comparator
      - PMOS-input StrongARM with NAND latch, pair 40/0.7 um

@@ -58,6 +58,62 @@ Stage-2 plates starting at common mode
    mode and understated settling by about 7 ns at ss. The bench now converts
    the opposite residue first, as a real conversion would leave it.
 
+Operating-point ties in every transient deck
+   The 1 Gohm ties sat inside spice/ota.spice, so every transient deck
+   simulated them. They now sit in the stability bench, on the OTA's gates
+   and CMFB node by hierarchical name. ``.option rshunt=1e9`` was tried
+   first, but it ties every node to ground, which pulled the gates and the
+   CMFB node down and railed both outputs at tt. Every margin of the
+   stability bench read the same as before the move at tt, ss and ff.
+
+Offset left by input-offset storage
+   Storage passes the OTA's input offset to the stage-2 input once. The first
+   offset run (benches/offset.sp, 20 draws at tt) read a sigma of 2.55 mV
+   and a mean of -0.57 mV, so the 3-sigma bound was -8.21 mV against the
+   7.5 mV line of the range budget. One draw read 6.19 mV in reset and
+   6.20 mV after amplify, so the pair sets it. The pair is now 192/0.2 um,
+   and the bound is 6.63 mV (sigma 2.07 mV). With the comparator and noise
+   at 3 sigma taken in quadrature from the 12.5 mV left at r = 1.25, the D+
+   headroom of one draw is 0.2 mV short while the population keeps 2.2 mV.
+
+Measurement noise above its line
+   .noise of the OTA in its reset configuration (benches/noise.sp, estimates
+   with the extracted cdac2) puts the noise that Cos freezes when orst falls
+   at 0.497 mV at the stage-2 input at tt, through a transfer of
+   (C1 + Cp1) / Cf = 4.13. Extra load switched onto the outputs in reset
+   alone stopped helping near 0.36 mV, even with 13 pF, because the reset
+   switch leaves about kT/Cos on each gate. Cos was therefore raised from
+   1.47 to 4.4 pF, which gives 0.311, 0.279 and 0.384 mV at tt, ss and ff.
+   The total a code, with the OTA in amplify (0.36, 0.30 and 0.46 mV), the
+   stage-1 reset noise (0.25, 0.22 and 0.31 mV) and the comparator after the
+   vote (0.16 mV, the plan's figure), is 0.56, 0.49 and 0.69 mV against the
+   0.4 mV line. With the folded-cascode sinks made noiseless in a trial deck
+   the amplify term fell from 0.36 to 0.28 mV, so the sinks are the next
+   lever. The line is not met, and the model will carry these terms.
+
+Settling at the hot crossings
+   ``make crossings`` found settling of 130.1 ns at ss, 1.62 V, 110 C and
+   123.7 ns at ff, 1.98 V, 110 C with resistors and capacitors high. The
+   error decayed as one exponential of 22.5 ns from 760 ns on, with the
+   pair's input within its linear range, and the amplify loop crossed over
+   at 7.58 MHz with 93 degrees of margin, so the pair's transconductance set
+   it. The pair runs near weak inversion, where gm for a given current falls
+   with temperature, and high capacitors add load. The tail is now 76 uA
+   (was 58) and each fold sink 32 units (was 23), which gives 105.3 and
+   98.4 ns there and 72.1, 84.2 and 72.7 ns at tt, ss and ff (amplifier
+   bench). A tail of 72 uA gave 109.9 ns, and a wider pair at 72 uA was
+   slower (111.3 ns), because its gate capacitance lowers the feedback
+   factor. The OTA now draws 84 uA with its cascode branches, above the
+   70 uA line of the power budget, and the settling_hot row keeps the case.
+
+Power measured while the bias was starting
+   The analog power deck averaged conversions 1 and 2 after reset, but from a
+   cold start the 2 uA reference needs about 3.5 us to charge the tail gates,
+   so the OTA tail averaged 62.6 uA in that window against 78.7 uA later. The
+   window is now conversions 6 and 7, after calibration, and the deck runs
+   to 8.6 us. The earlier figures (191.8 and 192.4 uW) read low for the same
+   reason.
+
 Comparator and capacitor arrays
 -------------------------------
 
@@ -79,10 +135,8 @@ First calibration step of 1.47% at ff
    tt), the first step fell to 1.47% at ff. The MIM unit is 19% smaller at the
    low-capacitance corner while the comparator and junction capacitance are
    not, and a removed one-unit group leaves about 9% of itself behind. The
-   attenuation capacitor is now 14 units and Cvd 25, which gives N = 54.6 units
-   at tt (57.6 effective, with the junctions that removed groups leave behind).
-   The calibration table is built from the effective N and the gain ratio of
-   1.16 at tt.
+   attenuation capacitor is now 14 units. Cvd was 25 units on the schematic
+   and is 20 on the drawn array (below).
 
 Uneven calibration steps
    Each group left a different share of itself behind, and the steps ranged
@@ -90,11 +144,71 @@ Uneven calibration steps
    evens them out to 1.71% to 2.32% (calstep, tt, schematic).
 
 Half-LSB step of 0.465 q
-   A one-unit bridge to the 0.5 q unit ignored the bridge node's own load. The
-   bridge is now a 2.16 um square, and the step reads 0.501 q.
+   A one-unit bridge to the 0.5 q unit ignored the bridge node's own load. On
+   the schematic a 2.16 um square gave 0.501 q. The drawn bridge is two
+   capacitors of 2.16 and 1.8 um (1.98 units), sized against the extracted
+   load of the bridge node.
+
+Calibration plate wiring
+   The first floorplan put the calibration units inside the array with the
+   attenuated node's tracks under them. Its extraction put 4.06 fF of wiring
+   on the one-unit plate, which leaves about 30% of each removed unit on the
+   top plate. Each group now has one met3 plate under its units, with its
+   switch beside it, and carries 0.81, 0.62, 0.51 and 0.46 fF a unit on the
+   1, 2, 4 and 8-unit plates besides the switch junction.
+
+Gain ratio past the window once extracted
+   With the schematic's 25-unit Cvd the extracted array read r of 1.277 at tt
+   (calstep), 64 r = 81.7, past the window of 67 to 80. 19 units gave delta
+   71, 70 and 75 at tt, ss and ff in the calibration bench, only at the edge
+   at ss. 20 units give 73, 71 and 77, within 3 counts of each end. The
+   schematic without wiring now reads r near 1.0, so only the extracted array
+   is simulated.
+
+Stage-2 steps uneven once extracted
+   The calibration bench's per-q step sizes on the first extracted array were
+   even for the 8, 8 and 4 q groups but 10% heavy for the 1 q group and 14%
+   for the 0.5 q group, where the schematic had them within 0.3%. The ap bus
+   ran 0.4 um from the dp0 bus and 1.2 um from the dp1 bus, the ap reset
+   switch sat beside the dp1 switch, and the bridge's ap plate sat beside dp0,
+   so dp1 coupled 1.78 fF to ap against 0.70 fF a unit for the large groups,
+   and dp0 coupled 1.41 fF to ap past the bridge. A grounded bus now runs
+   between ap and the bottom-plate buses, the ap reset switch moved away, and
+   the bridge and dp0 sit outboard behind a dummy column. The couplings are
+   0.64 to 0.69 fF a unit, dp0 to ap reads nothing, and the six steps lie
+   within 0.9%. Delta at tt then fell from 75 to 73, which matches 64 r.
+
+Calibration table from the wrong N
+   The table, still built from N = 57.6 and r0 = 1.16 of the schematic, chose
+   code 9 at tt on the extracted array and left -4.38%. It is now built from
+   the 15 steps that calstep measures on the extracted array at tt and r0 =
+   1.15, the calibration bench's ratio at code 0 there, and the residual is
+   +0.29% at tt, +1.12% at ss and +0.09% at ff.
 
 Converter
 ---------
+
+Wrong stage-1 decisions at ss, 1.62 V, 110 C
+   At this operating point the converter gave 975 for code 985 and 112 for
+   105, whatever came before. The third stage-1 decision of 985 started with
+   21.8 mV across the top plates, and within 1 ns of the comparator's tail
+   turning on the plates jumped by 30 and 47 mV, so the comparator saw 5 mV
+   and decided the wrong way. The kick lands unequally because a bottom
+   plate switched to VREFP sits behind a 2 um nfet of 1390 ohm against
+   612 ohm to VREFN at that corner. A bench of cdac1, its drivers and the
+   comparator alone decided wrong at +20 mV with the bits set that way. The
+   VREFP switches are now four times and the VREFN switches three times the
+   VCM switch, which leaves 3 to 5 mV of threshold shift at ss, 110 C and
+   1 mV at ff, 110 C. Doubling only the VREFP switches reversed the shift at
+   ff. 985 now converts to 982 or 983 and 105 to 106 (converter bench,
+   function_past_full_scale). The remaining shift is at the edge of the 4 q
+   kickback budget, and a smaller kick would need a change to the comparator
+   that both stages share.
+
+make sim starting two runs
+   With the new converter row at 110 C, ``make sim CORNER=ss VDD=1.62`` also
+   started that row's own operating point. scripts/corner_args.py now always
+   passes the temperature and the input pattern, so exactly one run starts.
 
 Simulation time
    The calibration deck (7.6 us simulated) took 13.4 minutes of CPU at tt with
@@ -117,6 +231,26 @@ Power bench missing controller cells
    synthesis pick nine cells outside that list, and the first full run's power
    deck stopped on an unknown subcircuit. Synthesis now may use only the cells
    of rtl/synth_cells.txt, which the configuration lists as well.
+
+Longer mismatch run of the calibration
+   ``make calibration-draws DRAWS=60`` (60 draws at tt, extracted cdac2, with
+   the OTA before its tail current was raised to 76 uA) met 2.5% in every
+   draw, from +0.02% to +2.50%. The first 20 draws are those of CI and lie
+   within +0.47%. Four later draws read delta 72 instead of 73 and chose code
+   6, which left +2.19% to +2.50%, so the worst draw sits on the limit, as
+   the budget's count error of up to one count predicts. The eighth
+   comparison at 0.25 q of the plan would halve that term.
+
+Ratio from one group
+   The calibration bench took the stage-2 count from the first 8 q step, so a
+   stray on that group alone moved the residual one for one. The count now
+   comes from the whole span that the stage-2 steps cover, each weighed by
+   its size in q, and the bench prints r at code 0 from the measurement
+   cycles beside it.
+
+Clock power left out
+   The logic deck measured the clock source's power, but the power bench
+   left it out of total_uw. It is counted now (0.55 uW at tt).
 
 CI time
    The signoff run of the clean-clone CI took 27 minutes on 8 cores, about 180

@@ -147,3 +147,100 @@ Second review
        same converter run, which samples two known inputs through its switches
        and steps its 32-unit capacitor.
      - function_typical, function_corners, tests/test_converter_post.py
+
+Review of the first cut
+-----------------------
+
+The first cut was then read as built, netlists, benches and controller, by a
+reviewer who had no part in it. Nothing was simulated for the findings. Each
+case was then checked with the shortest run that shows it and fixed at its
+cause. Unless named otherwise, the figures come from ``signoff sim`` runs of
+single benches on the schematic netlists with cdac2 extracted from its drawn
+layout, with the final design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R12
+     - A removed calibration group leaves its floating bottom plate in series
+       with that plate's parasitic on the top plate, so the first step and
+       the 7 to 8 carry of the 8-unit group shrink once wiring is drawn.
+     - serious
+     - Each group has one met3 plate under its units with its switch beside
+       it. The extracted wiring is 0.81, 0.62, 0.51 and 0.46 fF a unit on
+       the 1, 2, 4 and 8-unit plates, besides the switch junction. The first
+       floorplan, with the calibration units inside the array, carried
+       4.06 fF on the one-unit plate and was dropped. The mapping table is
+       built from the 15 steps that calstep measures on the extracted array
+       at tt (rtl/cdac2_steps.txt, ``make cal-steps``).
+     - cal_step_drawn (signoff/cdac2.toml) and cal_step on the extracted
+       array, 1.67% to 2.78% over three corners. gain_residual_mismatch,
+       +0.13% to +0.47% in 20 draws at tt
+   * - R13
+     - r follows the top-plate capacitance, so extracted wiring pushes delta
+       past 80 at ff.
+     - serious
+     - With the 25-unit Cvd of the schematic the extracted array gave r of
+       1.277 at tt (calstep), 64 r = 81.7. Cvd is now 20 units, which gives
+       delta 73, 71 and 77 at tt, ss and ff (calibration bench), and 75 to
+       77 in 20 draws at ff. 19 units gave 70 at ss. The calibration bench
+       prints ratio_code0 and delta beside every residual.
+     - gain_residual at every corner, gain_residual_mismatch
+   * - R14
+     - OTA noise frozen on Cos in reset reaches the stage-2 input about 4.1
+       times, an estimated 0.47 mV a code, against 0.4 mV for the whole
+       measurement.
+     - serious
+     - Estimated from .noise in benches/noise.sp. Cos was raised from 1.47
+       to 4.4 pF, which lowers the frozen term from 0.497 to 0.311 mV at tt
+       (0.279 at ss, 0.384 at ff). Extra load switched onto the outputs in
+       reset alone stopped helping near 0.36 mV, because the reset switch
+       leaves about kT/Cos on each gate. The total a code is still 0.56,
+       0.49 and 0.69 mV at tt, ss and ff, because the OTA in amplify
+       (0.30 to 0.46 mV) and the stage-1 reset noise (0.22 to 0.31 mV)
+       already exceed the 0.4 mV line. Not met, recorded in
+       doc/design_notes.rst.
+     - the noise bench (an estimate, no row). The model rows dnl and sndr,
+       which will carry the term, are open
+   * - R15
+     - Input-offset storage passes the whole OTA offset once, 7.5 mV at 3
+       sigma, against 3 mV in the range budget.
+     - serious
+     - Range budget redone in quadrature. The first offset run read a
+       3-sigma bound of -8.21 mV, so the input pair was doubled to
+       192/0.2 um. The offset bench prints the D+ and D- headroom at
+       r = 1.25 with the comparator and noise at 3 sigma.
+     - the project's row ota_offset, 6.63 mV at 3 sigma in 20 draws at tt
+   * - R16
+     - Behind the attenuation capacitor the 1 q group looks like about
+       3.4 fF at tp2, so 0.1 fF from a tp2 wire to its plate makes that step
+       3% heavy, and the ratio of the calibration bench came from the 8 q
+       step alone.
+     - serious
+     - Grounded dummies between the attenuation capacitor and the main array,
+       a vssa bus between ap and the bottom-plate buses. The extracted tp
+       coupling to any main-array plate is below 0.002 fF. The extraction
+       also showed ap coupling unevenly to the small groups (the 1 q step
+       10% heavy, the 0.5 q step 14%), fixed in the layout to within 0.9%.
+       The ratio now comes from the whole span of the stage-2 steps.
+     - calibration bench on the extracted array, tests/test_calibration_post.py
+   * - R17
+     - 1 Gohm operating-point ties inside spice/ota.spice are simulated in
+       every transient deck.
+     - minor
+     - The ties moved into the stability bench, on the OTA's inner nodes by
+       name. ``.option rshunt`` was tried first and tied the gates and the
+       CMFB node to ground, which railed the outputs.
+     - stability at every corner, margins unchanged
+   * - R18
+     - The controller's clock-pin power was measured and left out of the
+       total.
+     - minor
+     - Counted in total_uw (0.55 uW at tt).
+     - power, tests/test_power.py

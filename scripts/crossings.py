@@ -37,14 +37,20 @@ def run(config, crossing, folder, cores):
                "--samples", "0", "-j", str(cores), "--out", str(out.relative_to(ROOT))]
     with open(folder / f"{name}.log", "w") as log:
         result = subprocess.run(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
-    table = out / "spec" / "table.md"
+    return result.returncode, table_rows(out / "spec" / "table.md")
+
+
+def table_rows(path):
+    """The rows of the table that signoff sim leaves, eight cells each."""
+    if not path.is_file():
+        return []
     rows = []
-    if table.is_file():
-        for line in table.read_text().splitlines()[2:]:
-            cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
-            if len(cells) == 8:
-                rows.append(cells)
-    return result.returncode, rows
+    for line in path.read_text().splitlines()[2:]:
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells) != 8:
+            raise ValueError(f"{path}: a row of {len(cells)} cells, not 8: {line.strip()}")
+        rows.append(cells)
+    return rows
 
 
 def render(results):
@@ -55,8 +61,10 @@ def render(results):
         "=========================",
         "",
         "The blocks' shortest benches were run once at each crossing below, outside CI, with",
-        "``signoff sim`` and no mismatch draws. Every figure comes from the schematic netlists,",
-        "or from the extracted layout where a block has one, as the status column says.",
+        "``signoff sim`` and no mismatch draws. The figures come from the blocks' schematic",
+        "netlists with cdac2 extracted from its drawn layout. The status is signoff's own, which",
+        "names the schematic because most blocks are simulated from it. A row with its own",
+        "operating point (Where) runs there at the crossing's process and passives.",
         "",
     ]
     for crossing, (returncode, rows) in zip(CROSSINGS, results):
@@ -70,11 +78,10 @@ def render(results):
                       f"build/crossings/{name}.log.", ""]
         if rows:
             lines += [".. list-table::", "   :header-rows: 1", "",
-                      "   * - Row", "     - Limit", "     - Worst", "     - Least", "     - Greatest",
-                      "     - Status"]
-            for row, limit, worst, unit, _, least, greatest, status in rows:
-                lines += [f"   * - {row}", f"     - {limit} {unit}", f"     - {worst}", f"     - {least}",
-                          f"     - {greatest}", f"     - {status}"]
+                      "   * - Row", "     - Limit", "     - Worst", "     - Where", "     - Status"]
+            for row, limit, worst, unit, where, _, _, status in rows:
+                lines += [f"   * - {row}", f"     - {limit} {unit}", f"     - {worst}", f"     - {where}",
+                          f"     - {status}"]
             lines.append("")
         elif returncode == 0:
             lines += ["The run printed no rows.", ""]
@@ -97,8 +104,12 @@ def main(argv=None):
     folder = ROOT / "build" / "crossings"
     folder.mkdir(parents=True, exist_ok=True)
     config = configuration(folder)
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        results = list(pool.map(lambda crossing: run(config, crossing, folder, 2), CROSSINGS))
+    try:
+        with ThreadPoolExecutor(max_workers=jobs) as pool:
+            results = list(pool.map(lambda crossing: run(config, crossing, folder, 2), CROSSINGS))
+    except (OSError, ValueError) as error:
+        print(f"crossings: {error}", file=sys.stderr)
+        return 1
 
     output = ROOT / args.output
     output.write_text(render(results))

@@ -2,7 +2,7 @@
 + vbp vbpc vbn vbnc vdda vssa
 
 * input pair
-xtail tail vbp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=58 mult=58 $ 58 uA, w/l of 4 as at 0.25 uA/um on the l 1.0 row, l 2 for matching
+xtail tail vbp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=76 mult=76 $ 76 uA for 0.5% settling in 120 ns at ss and 110 C, w/l of 4 as at 0.25 uA/um on the l 1.0 row, l 2 for matching
 xinp pairn gatep tail tail sky130_fd_pr__pfet_01v8 w=192 l=0.2 ad=55.68 as=55.68 pd=384.58 ps=384.58 $ 38 um2 for an offset sigma near 2 mV, which offset storage passes once
 xinn pairp gaten tail tail sky130_fd_pr__pfet_01v8 w=192 l=0.2 ad=55.68 as=55.68 pd=384.58 ps=384.58 $ 38 um2 for an offset sigma near 2 mV, which offset storage passes once
 
@@ -13,10 +13,10 @@ xcinp foldn vssa pairn pairn sky130_fd_pr__pfet_01v8 w=48 l=0.2 ad=13.92 as=13.9
 xcinn foldp vssa pairp pairp sky130_fd_pr__pfet_01v8 w=48 l=0.2 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ gm/gds 39 at 0.6 uA/um (tt, l 0.25 row)
 
 * folded cascode
-xsinkn foldn vbn vssa vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=23 mult=23 $ 23 of 33 uA at 0.5 uA/um, gm/gds 55 at 0.2 V
-xsinkp foldp vbn vssa vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=23 mult=23 $ 23 of 33 uA at 0.5 uA/um, gm/gds 55 at 0.2 V
-xtrimn foldn cmfb vssa vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=10 mult=10 $ cmfb share, 10 of 33 uA, sink unit so vbn is its rest voltage
-xtrimp foldp cmfb vssa vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=10 mult=10 $ cmfb share, 10 of 33 uA, sink unit so vbn is its rest voltage
+xsinkn foldn vbn vssa vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=32 mult=32 $ 32 of 42 uA at 0.5 uA/um, gm/gds 55 at 0.2 V
+xsinkp foldp vbn vssa vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=32 mult=32 $ 32 of 42 uA at 0.5 uA/um, gm/gds 55 at 0.2 V
+xtrimn foldn cmfb vssa vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=10 mult=10 $ cmfb share, 10 of 42 uA, sink unit so vbn is its rest voltage
+xtrimp foldp cmfb vssa vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=10 mult=10 $ cmfb share, 10 of 42 uA, sink unit so vbn is its rest voltage
 xcasn coren vbnc foldn vssa sky130_fd_pr__nfet_01v8 w=2 l=0.75 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4 $ 4 uA, gm/gds 125 between the l 0.5 and 1.0 rows
 xcasp corep vbnc foldp vssa sky130_fd_pr__nfet_01v8 w=2 l=0.75 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4 $ 4 uA, gm/gds 125 between the l 0.5 and 1.0 rows
 xtopn topn vbp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4 mult=4 $ 4 uA, tail unit
