@@ -98,3 +98,20 @@ Design values
      - 16,218 um2, both sides mirrored about one axis
    * - Comparator
      - PMOS-input StrongARM with NAND latch, pair 40/0.7 um
+
+Layout of cdac2
+---------------
+
+.. image:: cdac2_layout.png
+   :alt: cdac2 as drawn, both sides mirrored about the vertical axis
+
+cdac2 takes 16,218 um2, with the positive side on the right and its mirror image on
+the left, so tp and tn see the same wiring. On each side the scaling capacitor Cvd and
+the row of calibration groups sit next to the axis, beside the tracking transmission
+gates. Each calibration group has one plate under its units, with its switch beside it.
+The attenuation capacitor, a column of grounded dummies and the main array with its
+bridge form the outer block, ringed by dummies. A grounded bus runs between the
+attenuated node ap and the bottom-plate buses, so every main-array group couples to ap
+by the same amount a unit. The bottom-plate and reset switches are drawn in a row below
+the outer block, and the control rails run along the edges. The picture is made by ``make picture``
+(layout/png.py, KLayout) from the GDS that layout/cdac2.py writes.

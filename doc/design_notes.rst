@@ -253,7 +253,10 @@ Clock power left out
    left it out of total_uw. It is counted now (0.55 uW at tt).
 
 CI time
-   The signoff run of the clean-clone CI took 27 minutes on 8 cores, about 180
-   core-minutes, most of it in the 23 calibration runs (5.6 minutes each) and
-   the 3 converter runs (8.8 minutes each). On a 2-core machine the same run
-   would take about 90 minutes, close to the 120 minutes that CI allows.
+   The first clean-clone CI took 27 minutes on 8 cores, about 180 core-minutes,
+   most of it in the 23 calibration runs (5.6 minutes each) and the 3 converter
+   runs (8.8 minutes each). With cdac2 drawn and both configurations run, the
+   clean-clone CI of commit 746e3d6 took 17 minutes, about 105 core-minutes: a
+   calibration run now takes 2.5 minutes and a converter run 4.6 minutes,
+   measured from file times with eight runs side by side. On a 2-core machine
+   the same run would take about an hour, inside the 120 minutes that CI allows.

@@ -19,42 +19,67 @@ VINP, VINN ─[TG]─ cdac1 ─[amp]─ summing ─ Cos ─ ota ─────�
                                  DOUT[9:0], DVALID, CAL[3:0], CAL_BUSY, CAL_RANGE
 ```
 
+cdac2 is drawn (layout/cdac2.py) and every bench that holds it simulates its extraction. The
+other blocks are simulated from their schematic netlists, and the kit's logic cells from
+their extracted layouts.
+
+![cdac2 as drawn, both sides mirrored about the vertical axis](doc/cdac2_layout.png)
+
 ## Results
 
-Figures from `bash .ci/run` on a clean clone (`make test`, which runs `signoff run
-signoff/sigstep.toml`), 2026-12-20, every block
-simulated from its schematic netlist with estimated wire loads, kit cells from their
-extracted layouts. No layout of sigstep's own is drawn yet, so no figure comes from an
-extracted layout, and the Python model is not built yet.
+Figures from `bash .ci/run` on a clean clone of commit 746e3d6 (`make test`, which runs
+`signoff run` on signoff/cdac2.toml and signoff/sigstep.toml), 2026-12-21. "Extracted"
+means cdac2 extracted from its layout with the other blocks from their schematics. The
+schematic column repeats the figures of the previous clean-clone run (2026-12-20), in which
+cdac2 was still a schematic with estimated wire loads and a 25-unit Cvd. The Python model is
+not built yet.
 
-| Row | Limit | tt (1.8 V, 27 C) | ss (1.62 V, 0 C) | ff (1.98 V, 110 C) | Source |
-|---|---|---|---|---|---|
-| Residual gain error after calibration | within 2.5% | +0.24% (delta 74, code 8) | -0.05% (73, 7) | +0.98% (75, 9) | schematic |
-| Residual gain error, 20 mismatch draws | within 2.5% | -1.89% to +2.39% | | | schematic |
-| Calibration step, 15 steps | 1.5% to 3.0% | 1.71% to 2.32% | 1.76% to 2.39% | 1.65% to 2.26% | schematic |
-| Residue amplifier settling to 0.5% | at most 120 ns | 91.7 ns | 106.8 ns | 92.8 ns | schematic |
-| Differential phase margin, lower of amplify and reset | at least 60 deg | 84.8 deg | 87.1 deg | 82.9 deg | schematic |
-| Common-mode phase margin, lower of amplify and reset | at least 60 deg | 76.2 deg | 79.6 deg | 75.6 deg | schematic |
-| OTA tail Vds in reset | at least 0.15 V | 0.47 V | 0.20 V | 0.87 V | schematic |
-| Code error after calibration, four DC inputs | within 1.0 LSB (tt), 1.5 LSB | -0.26 to +0.27 LSB | -0.33 to +0.25 LSB | -0.35 to +0.33 LSB | schematic |
-| Conversion offset before trim (reported) | none | -0.48 LSB | -0.46 LSB | -0.51 LSB | schematic |
-| Power at 1 MS/s, analog and logic | at most 250 uW | 191.8 uW (analog 143.6, gate-level controller 48.2) | | | schematic |
-| SNDR, DNL, agreement with the model | 57 dB, 0.7 LSB, 2 counts | not built | | | model |
-| Controller bench, reset test, flow and slack | no failure, no negative slack | not built | | | |
+| Row | Limit | tt (1.8 V, 27 C) | ss (1.62 V, 0 C) | ff (1.98 V, 110 C) | Source | Schematic, tt / ss / ff |
+|---|---|---|---|---|---|---|
+| Residual gain error after calibration | within 2.5% | +0.31% (delta 73, code 7) | +1.22% (71, 5) | +0.10% (77, 9) | extracted | +0.24% / -0.05% / +0.98% |
+| Residual gain error, 20 mismatch draws | within 2.5% | +0.12% to +0.53% | | | extracted | -1.89% to +2.39% |
+| Calibration step, 15 steps (cal_step and cal_step_drawn) | 1.5% to 3.0% | 1.76% to 2.74% | 1.82% to 2.78% | 1.67% to 2.69% | extracted | 1.71-2.32 / 1.76-2.39 / 1.65-2.26% |
+| cdac2 DRC (Magic, KLayout) and LVS | no error, match | pass | | | layout | |
+| Residue amplifier settling to 0.5% | at most 120 ns | 72.1 ns | 84.2 ns | 72.7 ns | extracted | |
+| Differential phase margin, lower of amplify and reset | at least 60 deg | 89.5 deg | 95.3 deg | 87.4 deg | extracted | |
+| Common-mode phase margin, lower of amplify and reset | at least 60 deg | 73.2 deg | 76.3 deg | 72.8 deg | extracted | |
+| OTA tail Vds in reset | at least 0.15 V | 0.49 V | 0.22 V | 0.88 V | extracted | |
+| Code error after calibration, four DC inputs | within 1.0 LSB (tt), 1.5 LSB | -0.25 to +0.27 LSB | -0.32 to +0.24 LSB | -0.99 to +1.01 LSB | extracted | |
+| Conversion offset before trim (reported) | none | -0.48 LSB | -0.46 LSB | -0.51 LSB | extracted | |
+| Power at 1 MS/s, analog and logic | at most 250 uW | 227.6 uW (analog 179.9, controller 47.2, clock 0.55) | | | extracted | 191.8 uW, read during bias start-up |
+| SNDR, DNL, agreement with the model | 57 dB, 0.7 LSB, 2 counts | not built | | | model | |
+| Controller bench, reset test, flow and slack | no failure, no negative slack | not built | | | | |
 
-Rows not met or not built are listed in signoff/pending. The CPU time of each bench at
-one corner, from the same run (8 cores, one thread a run), is below. The 20 mismatch draws
-of the calibration bench dominate, and the signoff run took 27 minutes, about 180
-core-minutes. Reference charge is drawn from the bench and reported apart (0.3 uW).
+The project's own rows, from the same run:
 
-| Bench | Simulated time | CPU time a run | Runs |
+| Row | Limit | Figure | Source |
 |---|---|---|---|
-| calibration | 7.6 us | 5.6 min | 3 corners and 20 draws |
-| converter | 10.6 us | 8.8 min | 3 |
-| power (core and gate-level controller decks, run side by side) | 3.6 us and 1.2 us | 6.3 min | 1 |
-| amplifier | 1.15 us | 2.0 min | 3 |
-| calstep | 2.4 us | 40 s | 3, and 3 more with the planted fault |
-| stability | ac | 12 s | 3 |
+| Code error with inputs past each end of full scale, ss, 1.62 V, 110 C | within 1.5 LSB | within 0.01 LSB, over-range inputs at codes 0 and 1023 | extracted |
+| Settling at ss, 1.62 V, 110 C | at most 120 ns | 105.3 ns | extracted |
+| Residual gain error at ss, 1.62 V, 110 C | within 2.5% | +2.78% (delta 69, code 4), not met | extracted |
+| Phase margins in unity-gain reset, differential and common mode | at least 60 deg | 90.8 deg and 81.7 deg, the lower over three corners | extracted |
+| OTA offset left at the stage-2 input, 20 draws at tt | 3 sigma within 7.5 mV | -6.17 mV (D+ headroom at r = 1.25 at least 0.21 mV) | extracted |
+| Stage-2 comparator offset on the held top plates, 20 draws at tt | sigma at most 2.5 mV | 2.19 mV | extracted |
+
+Rows not met or not built are listed in signoff/pending. The drawn cdac2 takes
+16,218 um2. ``make crossings`` ran the blocks' benches at the crossings of the operating
+range (doc/crossings.rst), and ``make calibration-draws DRAWS=60`` met 2.5% in all 60 draws
+at tt, worst +2.50% (doc/design_notes.rst).
+
+The whole CI run took 17 minutes on 8 cores, about 105 core-minutes. Each bench's time a
+run, from file times in the same run (one thread a run, eight runs side by side), is below.
+Reference charge is drawn from the bench and reported apart (0.26 uW).
+
+| Bench | Simulated time | Time a run | Runs |
+|---|---|---|---|
+| calibration | 7.6 us | 2.5 min | 4 operating points and 20 draws |
+| converter | 10.6 us | 4.6 min | 4 |
+| power (core and gate-level controller decks, side by side) | 8.6 us and 1.2 us | 4.6 min | 1 |
+| amplifier | 1.15 us | 78 s | 4 |
+| calstep | 2.4 us | 31 s | 3, 3 more in cdac2.toml, and 3 with the planted fault |
+| offset | | 23 s | 20 draws |
+| cmp_inplace | | 19 s | 20 draws |
+| stability | ac | 7 s | 3 |
 
 ## Use
 
