@@ -72,9 +72,11 @@ Offset left by input-offset storage
    and a mean of -0.57 mV, so the 3-sigma bound was -8.21 mV against the
    7.5 mV line of the range budget. One draw read 6.19 mV in reset and
    6.20 mV after amplify, so the pair sets it. The pair is now 192/0.2 um,
-   and the bound is 6.63 mV (sigma 2.07 mV). With the comparator and noise
-   at 3 sigma taken in quadrature from the 12.5 mV left at r = 1.25, the D+
-   headroom of one draw is 0.2 mV short while the population keeps 2.2 mV.
+   and the bound was 6.63 mV (sigma 2.07 mV), and is 6.17 mV (sigma 1.91 mV)
+   with the final 76 uA tail (CI run of commit 746e3d6). With the comparator
+   and noise at 3 sigma taken in quadrature from the 12.5 mV left at
+   r = 1.25, the smallest D+ headroom of the 20 draws is 0.21 mV in that run
+   (0.2 mV short with the 58 uA tail).
 
 Measurement noise above its line
    .noise of the OTA in its reset configuration (benches/noise.sp, estimates
@@ -83,13 +85,14 @@ Measurement noise above its line
    (C1 + Cp1) / Cf = 4.13. Extra load switched onto the outputs in reset
    alone stopped helping near 0.36 mV, even with 13 pF, because the reset
    switch leaves about kT/Cos on each gate. Cos was therefore raised from
-   1.47 to 4.4 pF, which gives 0.311, 0.279 and 0.384 mV at tt, ss and ff.
-   The total a code, with the OTA in amplify (0.36, 0.30 and 0.46 mV), the
-   stage-1 reset noise (0.25, 0.22 and 0.31 mV) and the comparator after the
-   vote (0.16 mV, the plan's figure), is 0.56, 0.49 and 0.69 mV against the
-   0.4 mV line. With the folded-cascode sinks made noiseless in a trial deck
-   the amplify term fell from 0.36 to 0.28 mV, so the sinks are the next
-   lever. The line is not met, and the model will carry these terms.
+   1.47 to 4.4 pF. With the final OTA (76 uA tail) the noise bench gives
+   0.303, 0.273 and 0.375 mV at tt, ss and ff. The total a code, with the OTA
+   in amplify (0.35, 0.29 and 0.45 mV), the stage-1 reset noise (0.25, 0.22
+   and 0.31 mV) and the comparator after the vote (0.16 mV, the plan's
+   figure), is 0.55, 0.48 and 0.68 mV against the 0.4 mV line. With the
+   folded-cascode sinks made noiseless in a trial deck the amplify term fell
+   from 0.36 to 0.28 mV (58 uA tail), so the sinks are the next lever. The
+   line is not met, and the model will carry these terms.
 
 Settling at the hot crossings
    ``make crossings`` found settling of 130.1 ns at ss, 1.62 V, 110 C and
@@ -204,6 +207,23 @@ Wrong stage-1 decisions at ss, 1.62 V, 110 C
    function_past_full_scale). The remaining shift is at the edge of the 4 q
    kickback budget, and a smaller kick would need a change to the comparator
    that both stages share.
+
+Delta two counts low at ss, 1.62 V, 110 C
+   At this operating point the calibration bench read delta 69 where 64 r was
+   71.1 (CI run of commit 746e3d6), so code 4 was chosen and +2.78% was left,
+   above the 2.5% limit (gain_residual_hot). The residue before the five
+   half-q votes was +0.96 mV in D+ and -0.97 mV in D-, yet the votes read 0
+   and 1. When the comparator's tail turns on, tp2 and tn2 are kicked by about
+   50 mV. The main-array groups parked at VREFP sit behind minimum switches of
+   3219 ohm um there (1331 to VREFN) and were still 5 mV high 1.5 ns later,
+   which moved the held residue by about 1.2 mV during the decision, with
+   opposite signs in D+ and D-. Widening the VREFP and VREFN switches of the
+   main array to 4 and 3 times the minimum gave delta 71 and +0.70% there, but
+   at tt the comparator's own decision kick of about 0.3 mV then reversed the
+   votes on a residue of 0.3 mV, and delta read 75 for 64 r of 73.7 (-2.31%).
+   A 4 to 2 ratio read the same. The change was not kept, and the row stays
+   open. A comparator with a smaller kick, or the eighth comparison at 0.25 q,
+   is the next step.
 
 make sim starting two runs
    With the new converter row at 110 C, ``make sim CORNER=ss VDD=1.62`` also

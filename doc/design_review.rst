@@ -198,14 +198,14 @@ layout, with the final design.
        measurement.
      - serious
      - Estimated from .noise in benches/noise.sp. Cos was raised from 1.47
-       to 4.4 pF, which lowers the frozen term from 0.497 to 0.311 mV at tt
-       (0.279 at ss, 0.384 at ff). Extra load switched onto the outputs in
-       reset alone stopped helping near 0.36 mV, because the reset switch
-       leaves about kT/Cos on each gate. The total a code is still 0.56,
-       0.49 and 0.69 mV at tt, ss and ff, because the OTA in amplify
-       (0.30 to 0.46 mV) and the stage-1 reset noise (0.22 to 0.31 mV)
-       already exceed the 0.4 mV line. Not met, recorded in
-       doc/design_notes.rst.
+       to 4.4 pF, which lowers the frozen term from 0.497 to 0.303 mV at tt
+       (0.273 at ss, 0.375 at ff, final OTA). Extra load switched onto the
+       outputs in reset alone stopped helping near 0.36 mV, because the
+       reset switch leaves about kT/Cos on each gate. The total a code is
+       still 0.55, 0.48 and 0.68 mV at tt, ss and ff, because the OTA in
+       amplify (0.29 to 0.45 mV) and the stage-1 reset noise (0.22 to
+       0.31 mV) already exceed the 0.4 mV line. Not met, recorded in
+       doc/design_notes.rst and signoff/pending.
      - the noise bench (an estimate, no row). The model rows dnl and sndr,
        which will carry the term, are open
    * - R15
@@ -216,7 +216,7 @@ layout, with the final design.
        3-sigma bound of -8.21 mV, so the input pair was doubled to
        192/0.2 um. The offset bench prints the D+ and D- headroom at
        r = 1.25 with the comparator and noise at 3 sigma.
-     - the project's row ota_offset, 6.63 mV at 3 sigma in 20 draws at tt
+     - the project's row ota_offset, 6.17 mV at 3 sigma in 20 draws at tt
    * - R16
      - Behind the attenuation capacitor the 1 q group looks like about
        3.4 fF at tp2, so 0.1 fF from a tp2 wire to its plate makes that step

@@ -37,11 +37,21 @@ def test_render_keeps_misses_and_failed_runs(tmp_path):
     path = tmp_path / "table.md"
     path.write_text(TABLE)
     rows = crossings.table_rows(path)
-    results = [(0, rows)] + [(1, [])] * (len(crossings.CROSSINGS) - 1)
+    # a missed row makes signoff sim exit 1 too, which is no failed run
+    results = [(1, rows)] + [(1, [])] * (len(crossings.CROSSINGS) - 1)
     text = crossings.render(results)
     assert "missed on the schematic" in text
     assert "130.09" in text
     assert text.count("The run failed (signoff sim exited with 1)") == len(crossings.CROSSINGS) - 1
+
+
+def test_exit_without_a_miss_is_a_failed_run(tmp_path):
+    path = tmp_path / "table.md"
+    path.write_text(TABLE.replace("missed on", "met on"))
+    rows = crossings.table_rows(path)
+    assert crossings.failed(1, rows)
+    assert not crossings.failed(0, rows)
+    assert crossings.failed(1, [])
 
 
 @pytest.mark.parametrize("jobs", ["0", "9", "four", ""])
