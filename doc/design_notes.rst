@@ -278,5 +278,7 @@ CI time
    runs (8.8 minutes each). With cdac2 drawn and both configurations run, the
    clean-clone CI of commit 746e3d6 took 17 minutes, about 105 core-minutes: a
    calibration run now takes 2.5 minutes and a converter run 4.6 minutes,
-   measured from file times with eight runs side by side. On a 2-core machine
-   the same run would take about an hour, inside the 120 minutes that CI allows.
+   measured from file times with eight runs side by side. A second run of the
+   same work (commit 2bf1085, 113 core-minutes) took 28 minutes. On a 2-core
+   machine either would take about an hour, inside the 120 minutes that CI
+   allows.

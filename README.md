@@ -66,8 +66,9 @@ Rows not met or not built are listed in signoff/pending. The drawn cdac2 takes
 range (doc/crossings.rst), and ``make calibration-draws DRAWS=60`` met 2.5% in all 60 draws
 at tt, worst +2.50% (doc/design_notes.rst).
 
-The whole CI run took 17 minutes on 8 cores, about 105 core-minutes. Each bench's time a
-run, from file times in the same run (one thread a run, eight runs side by side), is below.
+The whole CI run took 17 minutes on 8 cores, about 105 core-minutes. A second clean-clone
+run of commit 2bf1085, with the same figures and 113 core-minutes, took 28 minutes. Each
+bench's time a run, from file times in the first run (one thread a run, eight runs side by side), is below.
 Reference charge is drawn from the bench and reported apart (0.26 uW).
 
 | Bench | Simulated time | Time a run | Runs |
