@@ -71,7 +71,7 @@ xdac2 outp outn tp2 tn2 vrefp vcm vrefn trk trkb
 xcmp2 tp2 tn2 low cmp2p cmp2n vdda vssa comparator
 
 .control
-save v(outp) v(outn) v(amp) v(vdda) v(xota.tail)
+save v(outp) v(outn) v(amp) v(vdda) v(xota.tail) v(xp) v(xn)
 tran 0.05n 1150n
 
 * The measured amplify phase is held for 400 ns, against 150 ns in a conversion, and the
@@ -92,6 +92,17 @@ if latest < 0
 else
   echo settle_ns = failed
 end
+
+* closed-loop gain from the residue held on the stage-1 top plates
+let vtopdiff = v(xp)-v(xn)
+meas tran vtop find vtopdiff at=750n
+let gain = (vfinal-vreset)/vtop
+echo gain = $&gain
+
+* the measured amplify phase, for the datasheet's settling plot
+set wr_singlescale
+set wr_vecnames
+wrdata amplifier.txt vdiff v(amp)
 
 let tailvds = v(vdda)-v(xota.tail)
 meas tran tailmin min tailvds from=600n to=750n

@@ -73,13 +73,15 @@ xunit unit 0 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 vunit unit 0 dc 0 ac 1
 
 * Operating-point ties on plates that hold charge alone. They are noiseless, because
-* each would otherwise add the kT/C of its own plate.
+* each would otherwise add the kT/C of its own plate. The gates are tied to the outputs as
+* the reset switches join them, because tied to a fixed level the amplifier's own offset in
+* a mismatch draw drives it open loop to a rail and the amplify-phase estimate reads high.
 rxp xp vcm 1e9 noisy=0
 rxn xn vcm 1e9 noisy=0
 rtp tp2 vrefp 1e9 noisy=0
 rtn tn2 vrefp 1e9 noisy=0
-rgatep xota.gatep vrefp 1e9 noisy=0
-rgaten xota.gaten vrefp 1e9 noisy=0
+rgatep xota.gatep outn 1e9 noisy=0
+rgaten xota.gaten outp 1e9 noisy=0
 rcmfbp xota.cmfb outp 1e9 noisy=0
 rcmfbn xota.cmfb outn 1e9 noisy=0
 
@@ -104,6 +106,7 @@ let feedback = 16*abs(imag(i(vunit)))/(2*pi*100e3)
 let ratio = topplate/feedback
 set ratio = "$&ratio"
 set topplate = "$&topplate"
+set feedback = "$&feedback"
 alterparam transfer = $ratio
 reset
 
@@ -129,6 +132,10 @@ let total_est_mv = sqrt(frozen_est_mv^2+amplify_est_mv^2+stage1_ktc_mv^2+compara
 
 echo Noise figures are estimates from .noise, because the devices are silent in transient.
 echo transfer = $ratio
+let topplate_ff = $topplate*1e15
+let unit_ff = $feedback/16*1e15
+echo topplate_ff = $&topplate_ff
+echo unit_ff = $&unit_ff
 echo frozen_est_mv = $&frozen_est_mv
 echo amplify_est_mv = $&amplify_est_mv
 echo stage1_ktc_mv = $&stage1_ktc_mv

@@ -1,5 +1,6 @@
 sigstep controller gate-level supply power over one conversion
 
+* the routed controller with its wiring capacitance (make gl)
 .include $ROOT/build/rtl/sigstep_ctrl_gl.spice
 
 * the controller alone on vddd, its loads on vload
@@ -95,15 +96,22 @@ bdout dout 0 v = 512*(v(dout9) > {vdd/2}) + 256*(v(dout8) > {vdd/2}) + 128*(v(do
 + + 64*(v(dout6) > {vdd/2}) + 32*(v(dout5) > {vdd/2}) + 16*(v(dout4) > {vdd/2}) + 8*(v(dout3) > {vdd/2})
 + + 4*(v(dout2) > {vdd/2}) + 2*(v(dout1) > {vdd/2}) + (v(dout0) > {vdd/2})
 
-* power that the clock source delivers, which a clock buffer on vddd would draw
-bclock clock_power 0 v = -v(clk_source)*i(vclk)
+* clock charge, counted at vddd
+* The charge that the source pushes into CLK while it rises and stays high is taken, times
+* vdd, because a clock driver draws exactly that from its supply. The source's own power
+* reads only a fraction of it, because its 100 ps ramps through 50 ohm charge the pin almost
+* without loss and take the energy back as CLK falls. The current is integrated signed over
+* the whole window, so the trapezoidal ringing of the 50 ohm node cancels.
+vwindow clock_window 0 pulse(0 1 19.95n 10p 10p 24.98n 50n)
+bclock clock_current 0 v = -i(vclk)*v(clock_window)
 
 * KLU is about three times faster than the default solver on this netlist
 .option klu
+.save i(vddd) v(clock_current) v(dout)
 .tran 10n 1.2u 0 10n
 .meas tran supply_avg avg i(vddd) from=170n to=1170n
-.meas tran clock_avg avg v(clock_power) from=170n to=1170n
+.meas tran clock_avg avg v(clock_current) from=170n to=1170n
 .meas tran logic_uw param='-supply_avg*vdd*1e6'
-.meas tran clock_uw param='clock_avg*1e6'
+.meas tran clock_uw param='clock_avg*vdd*1e6'
 .meas tran dout_code find v(dout) at=1160n
 .end

@@ -72,6 +72,61 @@ Ports
      - mapped code, measurement running, delta outside 67 to 80 or an end
        code of the second stage
 
+Production test mode
+--------------------
+
+With TEST high at a conversion boundary the controller runs the two measurement
+cycles instead of a conversion and reads the result out. TEST is sampled
+through a two-stage synchroniser near the end of each conversion, so it must be
+raised at least three cycles before the boundary. Held high, it starts a new
+pair after every pair, and no conversions run. The tester therefore lowers TEST
+once the pair has started and reads the result after it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Output
+     - In test mode
+   * - DOUT[6:0]
+     - delta D+ - D- in half-LSB counts, offset-free, 64 r (67 to 80 in range)
+   * - DOUT[9:7]
+     - 0
+   * - DVALID
+     - high for one cycle when DOUT carries the delta, once a pair
+   * - CAL[3:0]
+     - the code that the table maps the delta to
+   * - CAL_RANGE
+     - delta outside 67 to 80, or D+ or D- at an end code of the second stage
+   * - CAL_BUSY
+     - high from the request until the first conversion with the new code
+
+While FORCE_EN is high, the code applied to the calibration array (CODE) is
+FORCE instead of CAL. The controller registers it at cycle 7 of a conversion,
+so it changes only while the second stage tracks, and only in conversions. CAL
+keeps showing the mapped code, so the tester can read the measured code and
+apply another one to check the array's steps.
+
+Operating range
+---------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Range
+   * - Process
+     - every corner of the kit (tt, ss, ff, with resistors and capacitors at their own corners)
+   * - Supplies VDDA, VDDD
+     - 1.62 V to 1.98 V
+   * - Temperature
+     - 0 C to 110 C
+   * - Clock
+     - 20 MHz, 20 cycles a conversion
+   * - References
+     - VREFP 0.5 V, VCM 0.25 V, VREFN 0 V, each from 50 ohm with 100 pF at the pin
+   * - Bias
+     - 2 uA into IBIAS
+
 Design values
 -------------
 

@@ -221,9 +221,22 @@ Delta two counts low at ss, 1.62 V, 110 C
    main array to 4 and 3 times the minimum gave delta 71 and +0.70% there, but
    at tt the comparator's own decision kick of about 0.3 mV then reversed the
    votes on a residue of 0.3 mV, and delta read 75 for 64 r of 73.7 (-2.31%).
-   A 4 to 2 ratio read the same. The change was not kept, and the row stays
-   open. A comparator with a smaller kick, or the eighth comparison at 0.25 q,
-   is the next step.
+   A 4 to 2 ratio read the same, and that change was not kept.
+
+   The kick was then cancelled in the comparator itself. An inverter on the
+   tail drives a 17 fF MIM capacitor onto each input with the opposite edge
+   at the moment the pair's channel forms, and the tail switch went from 4 to
+   2 um to limit the pair's charge at ff. A scratch deck of the held cdac2
+   plates showed the threshold moving by 1.0 mV at ss, 110 C and 0.46 mV at
+   tt before, and the kept sizing met one count at both on the calibration
+   bench, where a 2 um or a 0.42 um inverter nfet each failed one of the two.
+   The comparator added 17 fF to tp2, so r rose by 3.6% and delta read 79 at
+   ff, and Cvd went from 20 to 18 units. The calibration bench now reads
+   +0.14% at ss, 110 C (delta 71 for 64 r = 70.7), -0.28% at tt, +0.50% at
+   ss and +1.77% at ff, where the delta reads 75 for 64 r = 76.4 (signoff
+   sim, extracted cdac2). In-place comparator offset is 2.10 mV sigma over
+   20 draws at tt, the decision at 1 mV takes 5.9 ns at ss, 0 C and 0.5 V,
+   and the noise estimate fell to 0.18 mV.
 
 make sim starting two runs
    With the new converter row at 110 C, ``make sim CORNER=ss VDD=1.62`` also
@@ -282,3 +295,96 @@ CI time
    same work (commit 2bf1085, 113 core-minutes) took 28 minutes. On a 2-core
    machine either would take about an hour, inside the 120 minutes that CI
    allows.
+
+Model and test mode
+-------------------
+
+Amplify-phase noise reading high in mismatch draws
+   The first model run at ss (20 draws) read the noise that the stage-2
+   plates take when tracking ends as anything from 0.29 to 0.98 mV, and the
+   draw with 0.98 mV gave the lowest SNDR, 58.9 dB. benches/noise.sp tied the
+   amplifier's gates to a fixed level for its operating point, so in a
+   mismatch draw the amplifier's own offset drove it open loop towards a rail.
+   The gates are now tied to the outputs through 1 Gohm, as the reset
+   switches join them, and ten draws at ss read 0.288 to 0.293 mV
+   (``signoff sim signoff/sigstep.toml noise --corner ss --samples 10``).
+
+Comparator noise from a latched operating point
+   The first .noise of the comparator tied its latch outputs together and left
+   the integrating nodes free. They settled 20 mV below the tail, with the
+   input pair in triode and a gain of 0.03, which says nothing about a
+   decision. The integrating nodes are now held at 0.25 V through noiseless
+   1 kohm, and the white noise density at 20 MHz over the pair's gain is
+   integrated over 1 / (2 T). T runs from the clock edge until the integrating
+   nodes average 0.5 V in a transient of the same deck, 0.48 ns at a common
+   mode of 0.25 V and 0.66 ns at 0.5 V (tt). The estimates are 0.19 and
+   0.20 mV (model/decks/comparator.sp, tt).
+
+Model delta apart from the transistors
+   With the first comparator the agreement bench read a model delta of 75
+   against 73 from the test-mode deck at tt, the limit of the row. The
+   model's C0 step at the stage-2 plates is 62.65 mV against 62.38 mV in the
+   calibration bench's node voltages, so its r was 1.157 against 1.151. 64 r
+   was then 74.07, just above an even count, and with both offsets near zero
+   D+ and D- round the same way, so the delta moves by two counts for 0.5% of
+   r. A reset of 800 ns between the two cycles, C0 switched at the start of
+   amplify, a gap between reset and amplify, KLU and a 2 ns time step each
+   moved the chain deck's step by under 0.003 mV, and the cause of the 0.43%
+   is not found. With the kick-cancelled comparator and 18 Cvd units the
+   bench reads 0 counts at tt and ss and +2 at ff (signoff sim, agreement).
+   At ff the model's r of 1.193 equals the calibration bench's 1.194, and
+   the transistors read 75 for 64 r = 76.4 because of what is left of the
+   comparator's kick, which the model does not carry.
+
+Residual gain error against r, with noise
+   model/sweep.py reads the blocks of one model draw at ss (``make model
+   CORNER=ss``, then ``make sweep``) and moves r from 1.05 to 1.25 by resizing
+   the stage-2 top plate, so that each calibration code still takes its
+   measured units off a plate of N r / r0. Without noise the residual stays
+   within -2.11% and +2.05%, the count error of up to one count that the
+   budget predicts. With the noise terms of the model (kT/C of the reset top
+   plates, the amplifier noise frozen on Cos and taken in tracking, both from
+   .noise, and the comparator's estimate on every decision), 1000
+   measurements at each r give a sigma of 0.34% to 1.53%. At r = 1.22,
+   where 64 r lies halfway between two counts, 18% of them leave more than
+   2.5%, and over the whole sweep 2.2% do (model, blocks of ss draw 1). The
+   measurement noise a code is about 0.5 mV at the stage-2 plates against
+   the plan's 0.4 mV, and it is listed as open in signoff/pending.
+
+TEST held high starting a second pair
+   The controller samples TEST at every conversion boundary, so a TEST held
+   through the pair starts another pair and no conversion follows, which
+   leaves FORCE with nothing to act on. The test-mode deck holds TEST from
+   300 ns to 5.2 us, across the boundary where the pair starts, and lowers it
+   inside the pair. The datasheet's test-mode section says the same.
+
+Controller
+----------
+
+Routed controller over the power limit
+   With the power bench simulating the controller as the OpenROAD flow routed
+   it, with its SPEF wiring, total_uw read 252.76 uW against 250 uW, where the
+   unplaced synthesis netlist had read 227.63 uW. The stock clock tree put
+   three buffers on each of its 7 clock nets, 7 of them on the ungated CLK root
+   that toggles every cycle for 13 sinks, and 1.9 pF of wiring. The flow now
+   builds no clock tree: CLK drives the five clock gates and the eight
+   ungated registers, each gate drives its own bank, and the repair after the
+   tree is done on the real clocks. The die went from 40% to 65%
+   utilisation. logic_uw fell from 72.8 to 56.1 uW and total_uw to 240.0 uW
+   (power bench, tt, signoff sim). Setup slack is 2.24 ns and hold slack
+   0.12 ns at the worse of the slow and fast corners (flow bench).
+
+Clock power read low
+   The logic deck took the clock pin power from the clock source through its
+   50 ohm, and with 100 ps edges the source takes back on the fall what it
+   gave on the rise, so it read 0.72 uW where a driver would draw about 4 uW.
+   The deck now integrates the charge pushed into CLK from each rising edge
+   to just before the fall, times the supply, and reads 3.99 uW. Tests run the
+   deck's own clock lines on 50 fF, 200 fF and 100 kohm loads.
+
+Reset that never took hold in Verilator
+   Verilator starts every register at 0, so the controller's reset
+   synchroniser saw no edge while RST_N was low from time zero, and the logic
+   bench failed twice at 55 ns. The bench now runs the clock for four cycles
+   before it asserts reset, and the Icarus reset test still covers reset held
+   from power-up.

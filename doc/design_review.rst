@@ -29,7 +29,8 @@ First review
      - Offsets budgeted at r = 1.25 (comparator sigma 2.5 mV). CAL_RANGE is
        also raised when D+ or D- is an end code.
      - gain_residual and gain_residual_mismatch, met at every corner and in
-       20 draws. The range flag's logic bench is open
+       20 draws. logic_bench raises D+ and D- to the end codes 0 and 95 and
+       checks CAL_RANGE against the reference model
    * - R2
      - The delta is the difference of two rounded codes, so its error nears
        one count. At r = 1.094 opposite roundings choose code 6 and leave
@@ -65,13 +66,16 @@ First review
      - A table clamped at codes 3 and 11 gives -3.9% at delta 65.
      - minor
      - Table for deltas 64 to 88, covering all 16 codes.
-     - rtl/caltable.py and its tests. The logic bench is open
+     - rtl/caltable.py and its tests. logic_bench checks every delta from 60
+       to 90 against the table that rtl/caltable.py writes, in Icarus and
+       Verilator
    * - R7
      - FORCE_EN toggling during stage-2 comparisons reconnects a drifted
        calibration plate, moving the held top plate by about 18 counts.
      - minor
      - The applied code is registered and changes only while stage 2 tracks.
-     - controller self-check (make ctrl-check). The logic bench is open
+     - logic_bench toggles FORCE_EN in each cycle of a conversion and fails
+       on any change of CODE outside tracking
    * - R8
      - d_cosim draws no supply current, so a power figure from the core deck
        leaves the controller out.
@@ -120,8 +124,7 @@ Second review
      - Input-offset storage: a capacitor Cos in series with each OTA input,
        charged in unity-gain reset while the summing node is held at VCM. The
        offset then reaches the output once, not amplified.
-     - open: no run shows the residual offset under mismatch yet
-       (ota-offset in signoff/pending)
+     - the project's row ota_offset (offset bench, 20 draws at tt), see R15
    * - S2
      - The mapping table assumed a fixed N, but the top-plate capacitance N is
        what moves r. At r = 1.249 a delta of 79 selects code 11 and leaves
@@ -206,8 +209,10 @@ layout, with the final design.
        amplify (0.29 to 0.45 mV) and the stage-1 reset noise (0.22 to
        0.31 mV) already exceed the 0.4 mV line. Not met, recorded in
        doc/design_notes.rst and signoff/pending.
-     - the noise bench (an estimate, no row). The model rows dnl and sndr,
-       which will carry the term, are open
+     - the noise bench (an estimate, no row), and the model, which carries
+       the term into sndr, dnl and the spread of the calibration (model
+       bench, make sweep). The measurement noise is listed as open in
+       signoff/pending
    * - R15
      - Input-offset storage passes the whole OTA offset once, 7.5 mV at 3
        sigma, against 3 mV in the range budget.

@@ -18,7 +18,7 @@ UNIT = 2.0
 # bridge in two parts, 2.16 um in the main array and 1.8 um outboard, 1.98 units in all:
 # one unit on bp plus the bp wiring, which the extraction puts near 9 fF
 BRIDGE = (2.16, 1.8)
-SCALE_UNITS = 20
+SCALE_UNITS = 18
 RAIL_PITCH = 0.8
 RESET_CLEARANCE = 3.0
 DEVICE_PITCH = 1.3

@@ -12,7 +12,7 @@ import os
 import sys
 from pathlib import Path
 
-from waveform import ScoreError, falling_edges, read_table, rising_edges, value_at
+from waveform import ScoreError, clock_period, falling_edges, read_table, value_at
 
 COLUMNS = ["time", "clk", "s2_trk", "cmp2", "cal_busy", "cal3", "cal2", "cal1", "cal0", "top2"]
 HOLD_DELAY = 15e-9  # after tracking ends, before the first evaluation
@@ -44,10 +44,7 @@ def unit_step(table, track_end, period, weights):
 def evaluate(table, swing):
     level = swing / 2
     times = table["time"]
-    edges = rising_edges(times, table["clk"], level)
-    if len(edges) < 3:
-        raise ScoreError("the clock does not run")
-    period = (edges[-1] - edges[0]) / (len(edges) - 1)
+    period = clock_period(table, level)
 
     busy_end = falling_edges(times, table["cal_busy"], level)
     if not busy_end:

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Turn a flat Yosys gate-level Verilog netlist into a SPICE subcircuit of kit cells."""
+"""Turn a flat gate-level Verilog netlist into a SPICE subcircuit of kit cells, with its wiring capacitance."""
 
 import argparse
 import re
@@ -273,6 +273,56 @@ def parse_module(path):
     return modules
 
 
+# parasitics
+
+SPEF_UNITS = {"FF": 1e-15, "PF": 1e-12, "NF": 1e-9, "UF": 1e-6}
+BUS_BIT = re.compile(r"(.*[^\\])\[(\d+)\]")
+
+
+def spef_bit(name):
+    """The netlist bit of a SPEF net name: an unescaped trailing [n] is a bus index."""
+    match = BUS_BIT.fullmatch(name)
+    if match:
+        return (re.sub(r"\\(.)", r"\1", match.group(1)), int(match.group(2)))
+    return (re.sub(r"\\(.)", r"\1", name), None)
+
+
+def read_spef(path):
+    """Total capacitance in farads of every net in a SPEF file."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise NetlistError(f"cannot read parasitics {path}: {error.strerror}") from None
+
+    unit = re.search(r"^\*C_UNIT\s+(\S+)\s+(\S+)\s*$", text, flags=re.M)
+    if not unit or unit.group(2).upper() not in SPEF_UNITS:
+        raise NetlistError(f"{path}: no *C_UNIT in FF, PF, NF or UF")
+    try:
+        scale = float(unit.group(1)) * SPEF_UNITS[unit.group(2).upper()]
+    except ValueError:
+        raise NetlistError(f"{path}: bad *C_UNIT {unit.group(1)!r}") from None
+
+    names = dict(re.findall(r"^(\*\d+)\s+(\S+)\s*$", text, flags=re.M))
+    totals = {}
+    for net, value in re.findall(r"^\*D_NET\s+(\S+)\s+(\S+)", text, flags=re.M):
+        name = names.get(net, net) if net.startswith("*") else net
+        if name.startswith("*"):
+            raise NetlistError(f"{path}: net {net} is not in the name map")
+        try:
+            farads = float(value) * scale
+        except ValueError:
+            raise NetlistError(f"{path}: net {name} has a bad total capacitance {value!r}") from None
+        if not farads >= 0:
+            raise NetlistError(f"{path}: net {name} has a negative total capacitance")
+        bit = spef_bit(name)
+        if bit in totals:
+            raise NetlistError(f"{path}: net {name} is given twice")
+        totals[bit] = farads
+    if not totals:
+        raise NetlistError(f"{path} holds no *D_NET")
+    return totals
+
+
 # nets
 
 class Nets:
@@ -332,16 +382,26 @@ def port_bits(module, nets):
     return bits
 
 
-def convert(netlist, cells_path, top=None, subckt=None):
-    cells = read_cells(cells_path)
-    modules = parse_module(netlist)
+def only_module(path, top):
+    modules = parse_module(path)
     if top:
         modules = [module for module in modules if module.name == top]
         if not modules:
-            raise NetlistError(f"{netlist} has no module {top}")
+            raise NetlistError(f"{path} has no module {top}")
     if len(modules) != 1:
-        raise NetlistError(f"{netlist} holds {len(modules)} modules, expected exactly one (flatten it)")
-    module = modules[0]
+        raise NetlistError(f"{path} holds {len(modules)} modules, expected exactly one (flatten it)")
+    return modules[0]
+
+
+def convert(netlist, cells_path, top=None, subckt=None, ports_from=None, spef=None):
+    cells = read_cells(cells_path)
+    module = only_module(netlist, top)
+    if ports_from:
+        # OpenROAD writes ports in its own order, so the pins follow the RTL's netlist
+        order = only_module(ports_from, top or module.name).ports
+        if sorted(order) != sorted(module.ports):
+            raise NetlistError(f"{netlist} and {ports_from} have different ports")
+        module.ports = order
     nets = Nets(module)
 
     for left, right, parser in module.assigns:
@@ -418,6 +478,22 @@ def convert(netlist, cells_path, top=None, subckt=None):
         used.add(element)
         lines.append(f"{element} {' '.join(nodes)} {cell}")
 
+    # wiring, lumped to vssd with its coupling
+    wiring = {}
+    for bit, farads in (read_spef(spef).items() if spef else ()):
+        name, index = bit
+        label = name if index is None else f"{name}[{index}]"
+        if name not in module.ranges or (index is None) != (module.ranges[name] is None):
+            raise NetlistError(f"{spef}: net {label} is not in {netlist}")
+        root = nets.find(bit)
+        if root not in names:
+            raise NetlistError(f"{spef}: net {label} reaches no cell or port")
+        wiring[names[root]] = wiring.get(names[root], 0.0) + farads
+    for name, farads in sorted(wiring.items()):
+        if name in RAILS:
+            raise NetlistError(f"{spef}: rail {name} has wiring parasitics, which a signal net must not share")
+        lines.append(f"cw_{name} {name} vssd {farads:.4g}")
+
     header = [spice_name(*bit) for bit in ports] + list(RAILS)
     wrapped = []
     row = f".subckt {subckt or module.name + '_gl'}"
@@ -430,7 +506,7 @@ def convert(netlist, cells_path, top=None, subckt=None):
 
     return "\n".join(
         [f"* written by scripts/gl_spice.py from {netlist}, do not edit"]
-        + wrapped + lines + [f".ends {subckt or module.name + '_gl'}", ""]), len(lines)
+        + wrapped + lines + [f".ends {subckt or module.name + '_gl'}", ""]), len(lines) - len(wiring)
 
 
 def main(argv=None):
@@ -440,10 +516,12 @@ def main(argv=None):
     parser.add_argument("-o", "--output", type=Path, required=True)
     parser.add_argument("--top", help="module to convert, if the file holds several")
     parser.add_argument("--name", help="subcircuit name (default: MODULE_gl)")
+    parser.add_argument("--ports-from", help="netlist of the same module whose port order the subcircuit takes")
+    parser.add_argument("--spef", help="parasitics whose total net capacitance is added to each net")
     args = parser.parse_args(argv)
 
     try:
-        text, count = convert(args.netlist, args.cells, args.top, args.name)
+        text, count = convert(args.netlist, args.cells, args.top, args.name, args.ports_from, args.spef)
     except NetlistError as error:
         print(f"gl_spice.py: {error}", file=sys.stderr)
         return 1

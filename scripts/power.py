@@ -1,59 +1,25 @@
 #!/usr/bin/env python3
-"""Power bench: the analog core deck and the gate-level controller deck, on transistors.
+"""Power bench: the analog core deck and the routed controller deck, on transistors.
 
 Runs benches/power_analog.sp and benches/power_logic.sp in $SIGNOFF_DIR with signoff's
 header and cell netlists (the kit's cells extracted from their layouts), and prints total_uw
-with its parts. The clock pins' power comes from the clock source of the logic deck, where a
+with its parts. The controller is the flow's routed netlist with the wiring capacitance of
+its SPEF (make gl). The clock pins' power comes from the clock source of the logic deck, where a
 clock buffer on vddd would draw it, and is counted in the total.
 """
-import os
-import re
 import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
-FIGURE = re.compile(r"^\s*([a-z_]+)\s*=\s*(\S+)\s*$")
+sys.path.insert(0, str(ROOT / "model"))
+
+import blocks  # noqa: E402
+from blocks import FIGURE, SPICEINIT, compose, environment  # noqa: E402,F401
 
 
 class PowerError(Exception):
     pass
-
-
-def environment(name):
-    value = os.environ.get(name, "")
-    if not value:
-        raise PowerError(f"${name} is not set: run this through signoff")
-    return value
-
-
-def inline(path, depth=0):
-    """The file's lines with $ROOT filled in and the project's own includes read in place."""
-    if depth > 8:
-        raise PowerError(f"includes nest too deep at {path}")
-    try:
-        lines = Path(path).read_text().replace("$ROOT", str(ROOT)).splitlines()
-    except OSError as error:
-        raise PowerError(f"cannot read {path}: {error.strerror}") from None
-    result = []
-    for line in lines:
-        words = line.split()
-        if len(words) == 2 and words[0].lower() == ".include" and words[1].startswith(str(ROOT) + "/"):
-            target = Path(words[1])
-            if target.suffix == ".spice" and target.parent.name in ("spice", "benches"):
-                result += inline(target, depth + 1)
-                continue
-        result.append(line)
-    return result
-
-
-def compose(deck, includes):
-    """The deck with its title first, then signoff's header and netlists."""
-    lines = inline(deck)
-    if not lines:
-        raise PowerError(f"{deck} is empty")
-    return "\n".join([lines[0]] + [f".include {path}" for path in includes] + lines[1:] + [""])
 
 
 def start(name, text, folder):
@@ -114,7 +80,7 @@ def main():
         }
         analog, logic = (finish(name, process, folder) for name, process in runs.items())
         parts = totals(analog, logic)
-    except PowerError as error:
+    except (PowerError, blocks.BlockError) as error:
         print(f"power: {error}", file=sys.stderr)
         return 1
     for name, value in parts.items():

@@ -69,3 +69,11 @@ def value_at(times, values, when):
             share = (when - times[i - 1]) / span if span > 0 else 1.0
             return values[i - 1] + share * (values[i] - values[i - 1])
     raise ScoreError(f"no sample at {when:.4g} s")
+
+
+def clock_period(table, level):
+    """Mean period of the clk column over its rising edges."""
+    edges = rising_edges(table["time"], table["clk"], level)
+    if len(edges) < 3:
+        raise ScoreError("the clock does not run")
+    return (edges[-1] - edges[0]) / (len(edges) - 1)

@@ -8,7 +8,7 @@
 xtracknp tp trk inp vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ron 2.7k at 0.5 V ss, 1.6 ns on 0.55 pF
 xtrackpp tp trkb inp vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches the nfet for injection
 
-* positive scaling capacitor, 20 units put delta 71 to 77 at the corners on the extracted array
+* positive scaling capacitor, 18 units put 64 r at 71 to 76 at the corners on the extracted array
 xscalep_0 tp vssa sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xscalep_1 tp vssa sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xscalep_2 tp vssa sky130_fd_pr__cap_mim_m3_1 w=2 l=2
@@ -27,8 +27,6 @@ xscalep_14 tp vssa sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xscalep_15 tp vssa sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xscalep_16 tp vssa sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xscalep_17 tp vssa sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xscalep_18 tp vssa sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xscalep_19 tp vssa sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 * positive calibration array
 xcalp0_0 tp kp0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
@@ -121,7 +119,7 @@ xlp0 dp0 l0 vrefn vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 xtracknn tn trk inn vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ron 2.7k at 0.5 V ss, 1.6 ns on 0.55 pF
 xtrackpn tn trkb inn vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches the nfet for injection
 
-* negative scaling capacitor, 20 units put delta 71 to 77 at the corners on the extracted array
+* negative scaling capacitor, 18 units put 64 r at 71 to 76 at the corners on the extracted array
 xscalen_0 tn vssa sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xscalen_1 tn vssa sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xscalen_2 tn vssa sky130_fd_pr__cap_mim_m3_1 w=2 l=2
@@ -140,8 +138,6 @@ xscalen_14 tn vssa sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xscalen_15 tn vssa sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xscalen_16 tn vssa sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xscalen_17 tn vssa sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xscalen_18 tn vssa sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xscalen_19 tn vssa sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 * negative calibration array
 xcaln0_0 tn kn0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2

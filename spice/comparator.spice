@@ -5,7 +5,7 @@ xclkn clkb clk vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 xclkp clkb clk vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the nfet for even edges
 
 * input pair and tail
-xtail tail clkb vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 190 uA at ss (47.6 uA/um, vgs 1.4 V), 4.8 ns at 1 mV and 0.5 V
+xtail tail clkb vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ limits the pair overdrive at ff, where its channel charge is largest. 5.9 ns at 1 mV and 0.5 V, ss, 0 C
 xinp dm inp tail vdda sky130_fd_pr__pfet_01v8 w=40 l=0.7 ad=5.8 as=8.7 pd=41.2 ps=61.7 $ 28 um2 for 2 mV sigma at 10 mV um, four fingers
 xinn dp inn tail vdda sky130_fd_pr__pfet_01v8 w=40 l=0.7 ad=5.8 as=8.7 pd=41.2 ps=61.7 $ 28 um2 for 2 mV sigma at 10 mV um, four fingers
 
@@ -23,6 +23,15 @@ xresetdm dm clkb vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd
 xresetdp dp clkb vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xresetom om clkb vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xresetop op clkb vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* kickback cancellation
+* The pair's channel forms as the tail rises and pulls about 50 mV of common mode onto the
+* floating top plates, which recover unevenly behind the reference switches. An inverter on
+* the tail drives a capacitor onto each input with the opposite edge at the same moment.
+xtailbn tailb tail vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak, so tailb falls no sooner than the pair's channel forms
+xtailbp tailb tail vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds tailb at vdda through reset
+xcancelp inp tailb sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8 $ 17 fF, cancels the pair's turn-on charge from tt to ss, 110 C
+xcanceln inn tailb sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8 $ 17 fF, cancels the pair's turn-on charge from tt to ss, 110 C
 
 * set and reset, active low
 * A weak nfet puts the trip point near 1 V, so the common-mode rise of both outputs

@@ -9,19 +9,17 @@ import corner_args  # noqa: E402
 
 def test_corner_with_supply_and_temperature(capsys):
     assert corner_args.main(["--corner", "ss", "--vdd", "1.62", "--temp", "110"]) == 0
-    assert capsys.readouterr().out.split() == ["--corner", "ss", "--at", "vdd=1.62", "--at", "temp=110",
-                                               "--at", "overrange=0"]
+    assert capsys.readouterr().out.split() == ["--corner", "ss", "--at", "vdd=1.62", "--at", "temp=110"]
 
 
 def test_corner_alone(capsys):
     assert corner_args.main(["--corner", "ff"]) == 0
-    assert capsys.readouterr().out.split() == ["--corner", "ff", "--at", "temp=110", "--at", "overrange=0"]
+    assert capsys.readouterr().out.split() == ["--corner", "ff", "--at", "temp=110"]
 
 
 def test_corner_temperature_comes_from_the_limits(capsys):
     assert corner_args.main(["--corner", "ss", "--vdd", "1.8"]) == 0
-    assert capsys.readouterr().out.split() == ["--corner", "ss", "--at", "vdd=1.8", "--at", "temp=0",
-                                               "--at", "overrange=0"]
+    assert capsys.readouterr().out.split() == ["--corner", "ss", "--at", "vdd=1.8", "--at", "temp=0"]
 
 
 @pytest.mark.parametrize("arguments, message", [
@@ -35,3 +33,9 @@ def test_bad_values_are_refused(arguments, message):
     with pytest.raises(SystemExit) as refusal:
         corner_args.main(arguments)
     assert message in str(refusal.value)
+
+
+def test_messages_name_the_target():
+    with pytest.raises(SystemExit) as refusal:
+        corner_args.main(["--corner", "nokit", "--target", "testmode"])
+    assert str(refusal.value).startswith("make testmode:")
