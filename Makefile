@@ -37,7 +37,8 @@ sim-args testmode-args:
 
 model-args:
 	@mkdir -p build
-	@$(PYTHON) scripts/corner_args.py --target model --corner '$(CORNER)' > build/$@
+	@$(PYTHON) scripts/corner_args.py --target model --corner '$(CORNER)' > /dev/null
+	@echo "--corner $(CORNER)" > build/$@
 	@case '$(DRAWS)' in ''|*[!0-9]*|0) echo "make model: DRAWS=$(DRAWS) is not a whole number above 0" >&2; exit 2;; esac
 
 sim: sim-args all
@@ -55,7 +56,7 @@ model: model-args all
 # the residual gain error against r, with noise, from the first draw of make model
 sweep:
 	@test -d build/model/spec/model/$(CORNER)_sample_1 || { echo "make sweep: run make model CORNER=$(CORNER) first" >&2; exit 2; }
-	$(PYTHON) model/sweep.py build/model/spec/model/$(CORNER)_sample_1 --corner $(CORNER) -o doc/data/sweep_$(CORNER).txt
+	$(PYTHON) model/sweep.py build/model/spec/model/$(CORNER)_sample_1 --corner $(CORNER) -o build/model/sweep_$(CORNER).txt
 
 # outside CI: block benches at the range's crossings, and a longer mismatch run of the calibration
 crossings: all

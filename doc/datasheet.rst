@@ -127,6 +127,195 @@ Operating range
    * - Bias
      - 2 uA into IBIAS
 
+Electrical characteristics
+--------------------------
+
+Figures come from the clean-clone CI run of commit 571ad07 (``signoff run
+signoff/sigstep.toml``), at the corners tt (1.8 V, 27 C), ss (1.62 V, 0 C,
+resistors and capacitors high) and ff (1.98 V, 110 C, low). "Extracted" means
+cdac2 extracted from its layout with the other blocks from their schematics,
+"routed" the controller as the OpenROAD flow routed it, and "model" the Python
+model on block simulations made at the corner in the same run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 16 12 12 12
+
+   * - Parameter
+     - Limit
+     - tt
+     - ss
+     - ff
+     - Source
+   * - Residual gain error after calibration (delta, code)
+     - within 2.5%
+     - -0.28% (73, 7)
+     - +0.50% (71, 5)
+     - +1.77% (75, 8)
+     - extracted
+   * - Same at ss, 1.62 V, 110 C
+     - within 2.5%
+     -
+     - +0.14% (71, 5)
+     -
+     - extracted
+   * - Residual gain error, 20 mismatch draws
+     - within 2.5%
+     - -0.49% to -0.10%
+     -
+     -
+     - extracted
+   * - Gain ratio r at code 0
+     - 1.05 to 1.25 (plan)
+     - 1.146
+     - 1.109
+     - 1.194
+     - extracted
+   * - Calibration step, 15 steps, monotonic
+     - 1.5% to 3.0%
+     - 1.77% to 2.76%
+     - 1.83% to 2.80%
+     - 1.68% to 2.71%
+     - extracted
+   * - Amplifier settling to 0.5%
+     - at most 120 ns
+     - 72.3 ns
+     - 84.5 ns (105.6 ns at 110 C)
+     - 72.9 ns
+     - extracted
+   * - Amplifier closed-loop gain
+     - 4.05 to 4.17
+     - 4.143
+     - 4.132
+     - 4.155
+     - extracted
+   * - Phase margin, differential, amplify and reset
+     - at least 60 deg
+     - 89.5 and 93.2 deg
+     - 95.3 and 96.8 deg
+     - 87.4 and 90.8 deg
+     - extracted
+   * - Phase margin, common mode, amplify and reset
+     - at least 60 deg
+     - 73.2 and 83.3 deg
+     - 76.3 and 89.9 deg
+     - 72.8 and 81.7 deg
+     - extracted
+   * - Amplifier DC gain, unity-gain bandwidth
+     -
+     - 71.3 dB, 12.9 MHz
+     - 72.9 dB, 12.2 MHz
+     - 66.2 dB, 12.2 MHz
+     - extracted
+   * - Amplifier tail Vds in reset
+     - at least 0.15 V
+     - 0.49 V
+     - 0.22 V
+     - 0.88 V
+     - extracted
+   * - Amplifier offset at the stage-2 input, 20 draws, mean less and plus 3 sigma
+     - within 7.5 mV
+     - -4.73 and +4.53 mV
+     -
+     -
+     - extracted
+   * - Stage-2 comparator offset in place, 20 draws, sigma
+     - at most 2.5 mV
+     - 2.10 mV
+     -
+     -
+     - extracted
+   * - Code error after calibration, four DC inputs
+     - within 1.0 LSB (tt), 1.5 LSB
+     - -0.52 to +0.61 LSB
+     - -0.55 to +0.59 LSB
+     - -0.55 to +0.21 LSB
+     - extracted
+   * - Same with inputs past full scale, ss, 1.62 V, 110 C
+     - within 1.5 LSB
+     -
+     - -0.57 to +0.57 LSB
+     -
+     - extracted
+   * - Conversion offset before trim (reported, binds nothing)
+     -
+     - -0.54 LSB
+     - -0.52 LSB
+     - -0.32 LSB
+     - extracted
+   * - SNDR, coherent sine at -0.09 dBFS, 4096 samples, 20 draws
+     - at least 57 dB (59 dB stretch)
+     -
+     - 60.03 dB worst, 60.88 dB median
+     -
+     - model
+   * - DNL, 20 draws
+     - within 0.7 LSB
+     -
+     - -0.38 to +0.44 LSB
+     -
+     - model
+   * - INL, 20 draws
+     -
+     -
+     - -0.25 to +0.31 LSB
+     -
+     - model
+   * - Delta code of the model less that of the transistors
+     - within 2 counts
+     - 0 (73 and 73)
+     - 0 (71 and 71)
+     - +2 (77 and 75)
+     - model, extracted
+   * - Power at 1 MS/s
+     - at most 250 uW
+     - 241.8 uW
+     -
+     -
+     - extracted, routed
+   * - Reference power, from the bench (reported apart)
+     -
+     - 0.27 uW
+     -
+     -
+     - extracted
+
+The power at tt is 181.65 uW for the analog core with its switch drivers,
+56.13 uW for the routed controller and 3.99 uW for its clock pin. Measurement
+noise a code at the stage-2 input is estimated from .noise at 0.55, 0.48 and
+0.68 mV at tt, ss and ff (benches/noise.sp, an estimate because ngspice's
+devices are silent in transient), against the plan's 0.4 mV. With it the
+model's calibrations spread: over 200 noisy measurements of each ss draw the
+residual gain error has a sigma of 0.85% to 1.49%. The comparator's input
+noise is estimated at 0.17 mV at ss (model, from .noise).
+
+The controller passes its reference-model bench in Icarus and Verilator with
+no failure in 1,239,474 checks and shows no unknown output after reset in
+Icarus. Through the stock OpenROAD flow it routes with no violation, with a
+worst setup slack of 2.24 ns (slow corner) and hold slack of 0.12 ns (fast
+corner) under a 5% derate. The routed block holds 711 cells.
+
+Curves
+------
+
+.. image:: linearity.png
+   :alt: DNL and INL of the model's worst draw at ss
+
+.. image:: spectrum.png
+   :alt: output spectrum of the model's lowest-SNDR draw at ss
+
+.. image:: residual.png
+   :alt: residual gain error against r from the model sweep, with and without noise
+
+.. image:: calsteps.png
+   :alt: the 15 calibration steps of the extracted cdac2 at tt, ss and ff
+
+.. image:: settling.png
+   :alt: the amplifier's settling on the largest residue at tt, ss and ff
+
+The plots are made by ``make plots`` (scripts/plots.py) from the output folder
+of the CI run named in each title.
+
 Design values
 -------------
 
@@ -138,21 +327,23 @@ Design values
    * - Stage-1 unit
      - 4 x 4 um cap_mim_m3_1, 64 units a side
    * - Full scale
-     - plus or minus 0.5 a1 V differential, a1 = 0.973 at tt
+     - plus or minus 0.5 a1 V differential, a1 = 0.962 at tt (C1 over the
+       top-plate capacitance of the noise bench)
    * - Residue amplifier
      - folded cascode, input pair 192/0.2 um, Cos 4.4 pF, Cf 16 units
    * - Stage-2 unit
      - 2 x 2 um cap_mim_m3_1, also the calibration unit
    * - Stage-2 scaling capacitor Cvd
-     - 20 units a side
+     - 18 units a side
    * - Stage-2 top plate N at code 0
-     - 53.2 units at tt, extracted (calstep), counting what removed groups leave
+     - 52.9 units at tt, extracted (calstep), counting what removed groups leave
    * - Gain ratio r at code 0
-     - 1.15 at tt, extracted (calibration bench)
+     - 1.146 at tt, extracted (calibration bench), r0 of the table
    * - Drawn cdac2
      - 16,218 um2, both sides mirrored about one axis
    * - Comparator
-     - PMOS-input StrongARM with NAND latch, pair 40/0.7 um
+     - PMOS-input StrongARM with NAND latch, pair 40/0.7 um, 17 fF kick
+       cancellation onto each input
 
 Layout of cdac2
 ---------------

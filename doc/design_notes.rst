@@ -340,16 +340,33 @@ Residual gain error against r, with noise
    model/sweep.py reads the blocks of one model draw at ss (``make model
    CORNER=ss``, then ``make sweep``) and moves r from 1.05 to 1.25 by resizing
    the stage-2 top plate, so that each calibration code still takes its
-   measured units off a plate of N r / r0. Without noise the residual stays
-   within -2.11% and +2.05%, the count error of up to one count that the
-   budget predicts. With the noise terms of the model (kT/C of the reset top
-   plates, the amplifier noise frozen on Cos and taken in tracking, both from
-   .noise, and the comparator's estimate on every decision), 1000
-   measurements at each r give a sigma of 0.34% to 1.53%. At r = 1.22,
-   where 64 r lies halfway between two counts, 18% of them leave more than
-   2.5%, and over the whole sweep 2.2% do (model, blocks of ss draw 1). The
+   measured units off a plate of N r / r0. On the blocks of draw 1 of the CI
+   run of commit 571ad07 the residual stays within -1.36% and +1.60% without
+   noise. With the noise terms of the model (kT/C of the reset top plates,
+   the amplifier noise frozen on Cos and taken in tracking, both from .noise,
+   and the comparator's estimate on every decision), 1000 measurements at
+   each r give a sigma of 0.40% to 1.40%, and the worst reaches +4.1%. At
+   r = 1.22, where 64 r lies halfway between two counts, 17% of them leave
+   more than 2.5%, and over the whole sweep 1.7% do (doc/residual.png). The
    measurement noise a code is about 0.5 mV at the stage-2 plates against
    the plan's 0.4 mV, and it is listed as open in signoff/pending.
+
+Feedback fault and the model
+   The planted fault tests/faults/cf_15_units_one_side.patch leaves one
+   side of the amplifier with 15 feedback units. amp_gain catches it at
+   every corner (4.25 to 4.27 against 4.17, CI of 571ad07). The model sees
+   it through its chain deck: in a patched copy its r at code 0 went from
+   1.151 to 1.206 and its delta from 73 to 77 at tt, while the test-mode
+   deck read 76 (agreement bench, signoff sim).
+
+Amplifier gain at the top of its window
+   amp_gain's window of 4.05 to 4.17 was set one count of delta either side
+   of 4.11, the gain at tt with the first comparator. The kick-cancellation
+   capacitors add 17 fF to each stage-1 top plate, which raises the charge
+   that moves onto Cf, and the gain now reads 4.132 to 4.155 at the three
+   corners (CI of 571ad07) and 4.1699 at slow transistors with low passives
+   (make crossings). The row is met everywhere, but that crossing sits at the
+   limit, and the window was not moved.
 
 TEST held high starting a second pair
    The controller samples TEST at every conversion boundary, so a TEST held

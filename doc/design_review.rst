@@ -39,8 +39,11 @@ First review
      - Steps of 1.7% to 2.3%, five repeated half-LSB comparisons under a
        majority vote, a table from extracted values. Fallback: an eighth
        comparison at 0.25 q.
-     - gain_residual_mismatch, worst draw +2.39% of 2.5%, so the margin is as
-       thin as budgeted. dnl (model) is open
+     - gain_residual_mismatch (-0.49% worst in 20 draws at tt), dnl (model,
+       -0.38 to +0.44 LSB in 20 draws at ss) and the recorded model sweep of
+       r from 1.05 to 1.25 (make sweep, doc/design_notes.rst): -1.36% to
+       +1.60% without noise, up to 17% of noisy calibrations past 2.5% at
+       r = 1.22
    * - R3
      - Stage-1 steps are attenuated by a1, so codes reach 1023 before 0.5 V
        and a full-scale sine clips.
@@ -81,27 +84,29 @@ First review
        leaves the controller out.
      - serious
      - Power is a command bench: core deck plus a gate-level controller deck.
-     - power, 191.8 uW, of which the gate-level controller draws 48.2 uW
+     - power, 241.8 uW at tt, of which the routed controller draws 56.1 uW
+       and its clock pin 4.0 uW (CI of 571ad07)
    * - R9
      - Ungated clock pins of 61 flip-flops alone draw 57 uW.
      - serious
      - Register banks clocked through the kit's clock-gating cell.
-     - power. The controller still reads 48.2 uW on extracted kit cells,
-       above its 35 uW line, and the total meets 250 uW
+     - power. The routed controller, with no clock tree past the gates,
+       reads 56.1 uW plus 4.0 uW at its clock pin, above its 35 uW line, and
+       the total of 241.8 uW meets 250 uW
    * - R10
      - 2.5 um stage-1 units give a major-carry DNL of 0.45 LSB at the 90th
        percentile of 20 draws.
      - serious
      - Stage-1 unit of 4 x 4 um.
-     - dnl (model, open)
+     - dnl (model, -0.38 to +0.44 LSB in 20 draws at ss)
    * - R11
      - The long runs add up to more than 120 minutes of CI.
      - serious
      - Short calibration deck, four converter inputs in CI, faults on short
        benches.
-     - CPU times in the README. The signoff run takes 27 minutes on 8 cores,
-       about 180 core-minutes, so a 2-core machine would come close to the
-       limit
+     - CPU times in the README. The clean-clone CI of commit 571ad07 took
+       16 minutes on 8 cores, about 91 core-minutes, with the model's 20
+       draws at about a minute each
 
 Second review
 -------------
@@ -183,17 +188,18 @@ layout, with the final design.
        built from the 15 steps that calstep measures on the extracted array
        at tt (rtl/cdac2_steps.txt, ``make cal-steps``).
      - cal_step_drawn (signoff/cdac2.toml) and cal_step on the extracted
-       array, 1.67% to 2.78% over three corners. gain_residual_mismatch,
-       +0.13% to +0.47% in 20 draws at tt
+       array, 1.68% to 2.80% over three corners. gain_residual_mismatch,
+       -0.49% to -0.10% in 20 draws at tt (CI of 571ad07)
    * - R13
      - r follows the top-plate capacitance, so extracted wiring pushes delta
        past 80 at ff.
      - serious
      - With the 25-unit Cvd of the schematic the extracted array gave r of
-       1.277 at tt (calstep), 64 r = 81.7. Cvd is now 20 units, which gives
-       delta 73, 71 and 77 at tt, ss and ff (calibration bench), and 75 to
-       77 in 20 draws at ff. 19 units gave 70 at ss. The calibration bench
-       prints ratio_code0 and delta beside every residual.
+       1.277 at tt (calstep), 64 r = 81.7. Cvd went to 20 units, which gave
+       delta 73, 71 and 77 at tt, ss and ff. The kick-cancelled comparator
+       added 17 fF to tp2, and Cvd is now 18 units: 64 r reads 73.3, 71.0 and
+       76.4 and delta 73, 71 and 75 (calibration bench, CI of 571ad07). The
+       calibration bench prints ratio_code0 and delta beside every residual.
      - gain_residual at every corner, gain_residual_mismatch
    * - R14
      - OTA noise frozen on Cos in reset reaches the stage-2 input about 4.1
@@ -221,7 +227,8 @@ layout, with the final design.
        3-sigma bound of -8.21 mV, so the input pair was doubled to
        192/0.2 um. The offset bench prints the D+ and D- headroom at
        r = 1.25 with the comparator and noise at 3 sigma.
-     - the project's row ota_offset, 6.17 mV at 3 sigma in 20 draws at tt
+     - the project's row ota_offset, -4.73 mV at 3 sigma in 20 draws at tt
+       (CI of 571ad07)
    * - R16
      - Behind the attenuation capacitor the 1 q group looks like about
        3.4 fF at tp2, so 0.1 fF from a tp2 wire to its plate makes that step
@@ -247,5 +254,6 @@ layout, with the final design.
      - The controller's clock-pin power was measured and left out of the
        total.
      - minor
-     - Counted in total_uw (0.55 uW at tt).
+     - Counted in total_uw. Measured as the charge pushed into CLK, it reads
+       4.0 uW at tt for the routed controller.
      - power, tests/test_power.py

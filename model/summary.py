@@ -48,8 +48,9 @@ def summary(runs):
     lines = [f"model over {len(runs)} draw{'s' if len(runs) != 1 else ''}:"]
     for name, worse, unit in FIGURES:
         per_draw = [worst(figures[name], worse) for _run, figures in runs]
-        lines.append(f"  {name:16s} worst {worst(per_draw, worse):8.3f} {unit:4s}"
-                     f"median {statistics.median(per_draw):8.3f} {unit}")
+        typical = statistics.median(per_draw if worse == "low" else [abs(value) for value in per_draw])
+        label = "median" if worse == "low" else "median of |worst|"
+        lines.append(f"  {name:16s} worst {worst(per_draw, worse):8.3f} {unit:4s}{label} {typical:.3f} {unit}")
     return lines
 
 

@@ -74,8 +74,8 @@ def spectrum(draws, out, label):
     axes.set_ylim(-130, 5)
     axes.set_xlabel("frequency / sample rate")
     axes.set_ylabel("dB of the signal")
-    axes.set_title(f"model, ss, {len(codes)} samples, lowest SNDR {figures['sndr_db'][0]:.1f} dB "
-                   f"({run.name}), {label}")
+    axes.set_title(f"model, ss, {len(codes)} samples, lowest SNDR of the draws {figures['sndr_db'][0]:.1f} dB\n"
+                   f"({run.name}), {label}", fontsize=10)
     save(figure, out / "spectrum.png")
 
 

@@ -131,3 +131,38 @@ def test_garbled_table_fails(tmp_path):
 def test_committed_table_reads():
     table = model.read_caltable()
     assert sorted(table) == list(range(64, 89))
+
+
+# the summary of make model
+
+summary_spec = importlib.util.spec_from_file_location("summary", ROOT / "model/summary.py")
+summary = importlib.util.module_from_spec(summary_spec)
+summary_spec.loader.exec_module(summary)
+
+
+def test_summary_picks_the_worst_in_either_order():
+    assert summary.worst([60.5, 58.1], "low") == 58.1
+    assert summary.worst([58.1, 60.5], "low") == 58.1
+    assert summary.worst([-0.4, 0.3], "wide") == -0.4
+    assert summary.worst([0.3, -0.4], "wide") == -0.4
+
+
+def test_summary_of_two_draws(tmp_path):
+    for index, (sndr, dnl) in enumerate(((60.0, 0.2), (58.0, -0.5)), start=1):
+        run = tmp_path / f"ss_sample_{index}"
+        run.mkdir()
+        run.joinpath("command.log").write_text(
+            f"sndr_db = {sndr}\ndnl_lsb = {dnl}\ninl_lsb = 0.1\ngain_error_pct = 1.0\n")
+    lines = summary.summary(summary.draws(tmp_path, "ss"))
+    assert "58.000" in lines[1] and "median 59.000" in lines[1]
+    assert "-0.500" in lines[2]
+
+
+def test_summary_fails_on_a_missing_figure(tmp_path):
+    run = tmp_path / "ss_sample_1"
+    run.mkdir()
+    run.joinpath("command.log").write_text("sndr_db = 60.0\n")
+    with pytest.raises(summary.SummaryError):
+        summary.draws(tmp_path, "ss")
+    with pytest.raises(summary.SummaryError):
+        summary.draws(tmp_path, "tt")

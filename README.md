@@ -21,66 +21,80 @@ VINP, VINN ─[TG]─ cdac1 ─[amp]─ summing ─ Cos ─ ota ─────�
 
 cdac2 is drawn (layout/cdac2.py) and every bench that holds it simulates its extraction. The
 other blocks are simulated from their schematic netlists, and the kit's logic cells from
-their extracted layouts.
+their extracted layouts. The controller goes through the kit's stock OpenROAD flow, and the
+power bench simulates it as routed.
 
 ![cdac2 as drawn, both sides mirrored about the vertical axis](doc/cdac2_layout.png)
 
 ## Results
 
-Figures from `bash .ci/run` on a clean clone of commit 746e3d6 (`make test`, which runs
-`signoff run` on signoff/cdac2.toml and signoff/sigstep.toml), 2026-12-21. "Extracted"
-means cdac2 extracted from its layout with the other blocks from their schematics. The
-schematic column repeats the figures of the previous clean-clone run (2026-12-20), in which
-cdac2 was still a schematic with estimated wire loads and a 25-unit Cvd. The Python model is
-not built yet.
+Figures from `bash .ci/run` on a clean clone of commit 571ad07 (`make test`, which runs
+`signoff run` on signoff/cdac2.toml and signoff/sigstep.toml), 2026-12-21. Both
+configurations end SIGNOFF PASS. "Extracted" means cdac2 extracted from its layout with the
+other blocks from their schematics, "routed" the controller as the OpenROAD flow routed it,
+and "model" the Python model on block simulations made at the corner in the same run. The
+datasheet (doc/datasheet.rst) has every figure and the curves.
 
-| Row | Limit | tt (1.8 V, 27 C) | ss (1.62 V, 0 C) | ff (1.98 V, 110 C) | Source | Schematic, tt / ss / ff |
-|---|---|---|---|---|---|---|
-| Residual gain error after calibration | within 2.5% | +0.31% (delta 73, code 7) | +1.22% (71, 5) | +0.10% (77, 9) | extracted | +0.24% / -0.05% / +0.98% |
-| Residual gain error, 20 mismatch draws | within 2.5% | +0.12% to +0.53% | | | extracted | -1.89% to +2.39% |
-| Calibration step, 15 steps (cal_step and cal_step_drawn) | 1.5% to 3.0% | 1.76% to 2.74% | 1.82% to 2.78% | 1.67% to 2.69% | extracted | 1.71-2.32 / 1.76-2.39 / 1.65-2.26% |
-| cdac2 DRC (Magic, KLayout) and LVS | no error, match | pass | | | layout | |
-| Residue amplifier settling to 0.5% | at most 120 ns | 72.1 ns | 84.2 ns | 72.7 ns | extracted | |
-| Differential phase margin, lower of amplify and reset | at least 60 deg | 89.5 deg | 95.3 deg | 87.4 deg | extracted | |
-| Common-mode phase margin, lower of amplify and reset | at least 60 deg | 73.2 deg | 76.3 deg | 72.8 deg | extracted | |
-| OTA tail Vds in reset | at least 0.15 V | 0.49 V | 0.22 V | 0.88 V | extracted | |
-| Code error after calibration, four DC inputs | within 1.0 LSB (tt), 1.5 LSB | -0.25 to +0.27 LSB | -0.32 to +0.24 LSB | -0.99 to +1.01 LSB | extracted | |
-| Conversion offset before trim (reported) | none | -0.48 LSB | -0.46 LSB | -0.51 LSB | extracted | |
-| Power at 1 MS/s, analog and logic | at most 250 uW | 227.6 uW (analog 179.9, controller 47.2, clock 0.55) | | | extracted | 191.8 uW, read during bias start-up |
-| SNDR, DNL, agreement with the model | 57 dB, 0.7 LSB, 2 counts | not built | | | model | |
-| Controller bench, reset test, flow and slack | no failure, no negative slack | not built | | | | |
+| Row | Limit | tt (1.8 V, 27 C) | ss (1.62 V, 0 C) | ff (1.98 V, 110 C) | Source |
+|---|---|---|---|---|---|
+| Residual gain error after calibration | within 2.5% | -0.28% (delta 73, code 7) | +0.50% (71, 5) | +1.77% (75, 8) | extracted |
+| Residual gain error, 20 mismatch draws | within 2.5% | -0.49% to -0.10% | | | extracted |
+| Calibration step, 15 steps (cal_step, cal_step_drawn) | 1.5% to 3.0% | 1.77% to 2.76% | 1.83% to 2.80% | 1.68% to 2.71% | extracted |
+| cdac2 DRC (Magic, KLayout) and LVS | no error, match | pass | | | layout |
+| Residue amplifier settling to 0.5% | at most 120 ns | 72.3 ns | 84.5 ns | 72.9 ns | extracted |
+| Differential phase margin, lower of amplify and reset | at least 60 deg | 89.5 deg | 95.3 deg | 87.4 deg | extracted |
+| Common-mode phase margin, lower of amplify and reset | at least 60 deg | 73.2 deg | 76.3 deg | 72.8 deg | extracted |
+| SNDR after calibration, 20 draws | at least 57 dB (59 dB stretch) | | 60.03 dB worst, 60.88 dB median | | model |
+| DNL after calibration, 20 draws | within 0.7 LSB | | -0.38 to +0.44 LSB | | model |
+| Delta code, model less transistors | within 2 counts | 0 | 0 | +2 | model, extracted |
+| Code error after calibration, four DC inputs | within 1.0 LSB (tt), 1.5 LSB | -0.52 to +0.61 LSB | -0.55 to +0.59 LSB | -0.55 to +0.21 LSB | extracted |
+| Conversion offset before trim (reported) | none | -0.54 LSB | -0.52 LSB | -0.32 LSB | extracted |
+| Power at 1 MS/s, analog and logic | at most 250 uW | 241.8 uW (analog 181.7, controller 56.1, clock 4.0) | | | extracted, routed |
+| Controller against its reference model, Icarus and Verilator | no failure | 0 of 1,239,474 checks | | | RTL |
+| Unknown outputs after reset, Icarus | none | 0 | | | RTL |
+| Controller through the OpenROAD flow: violations, setup and hold slack at the slow and fast corners, 5% derate | 0, at least 0 ns | 0, 2.24 ns, 0.12 ns | | | routed |
 
 The project's own rows, from the same run:
 
 | Row | Limit | Figure | Source |
 |---|---|---|---|
-| Code error with inputs past each end of full scale, ss, 1.62 V, 110 C | within 1.5 LSB | within 0.01 LSB, over-range inputs at codes 0 and 1023 | extracted |
-| Settling at ss, 1.62 V, 110 C | at most 120 ns | 105.3 ns | extracted |
-| Residual gain error at ss, 1.62 V, 110 C | within 2.5% | +2.78% (delta 69, code 4), not met | extracted |
+| Residual gain error at ss, 1.62 V, 110 C | within 2.5% | +0.14% (delta 71, code 5) | extracted |
+| Code error with inputs past each end of full scale, ss, 1.62 V, 110 C | within 1.5 LSB | -0.57 to +0.57 LSB | extracted |
+| Settling at ss, 1.62 V, 110 C | at most 120 ns | 105.6 ns | extracted |
+| Residue amplifier closed-loop gain | 4.05 to 4.17 | 4.132 to 4.155 | extracted |
 | Phase margins in unity-gain reset, differential and common mode | at least 60 deg | 90.8 deg and 81.7 deg, the lower over three corners | extracted |
-| OTA offset left at the stage-2 input, 20 draws at tt | 3 sigma within 7.5 mV | -6.17 mV (D+ headroom at r = 1.25 at least 0.21 mV) | extracted |
-| Stage-2 comparator offset on the held top plates, 20 draws at tt | sigma at most 2.5 mV | 2.19 mV | extracted |
+| OTA tail Vds in reset | at least 0.15 V | 0.22 V at ss | extracted |
+| OTA offset left at the stage-2 input, 20 draws at tt | 3 sigma within 7.5 mV | -4.73 mV | extracted |
+| Stage-2 comparator offset on the held top plates, 20 draws at tt | sigma at most 2.5 mV | 2.10 mV | extracted |
 
-Rows not met or not built are listed in signoff/pending. The drawn cdac2 takes
-16,218 um2. ``make crossings`` ran the blocks' benches at the crossings of the operating
-range (doc/crossings.rst), and ``make calibration-draws DRAWS=60`` met 2.5% in all 60 draws
-at tt, worst +2.50% (doc/design_notes.rst).
+The four planted faults are caught: the 8-unit calibration group wired as 4 (cal_step),
+15 feedback units on one side of the amplifier (amp_gain), a majority vote taking 2 of 5
+(logic_bench) and, in signoff/cdac2.toml, one unit of the 2-unit calibration group left
+unconnected in the layout (LVS). The open item is the measurement noise a code, estimated
+above the plan's 0.4 mV line and carried by the model into the spread of the calibration
+(signoff/pending). The drawn cdac2 takes 16,218 um2.
 
-The whole CI run took 17 minutes on 8 cores, about 105 core-minutes. A second clean-clone
-run of commit 2bf1085, with the same figures and 113 core-minutes, took 28 minutes. Each
-bench's time a run, from file times in the first run (one thread a run, eight runs side by side), is below.
-Reference charge is drawn from the bench and reported apart (0.26 uW).
+``make crossings`` ran the blocks' benches at the crossings of the operating range on the
+same circuits, and every row was met there (doc/crossings.rst). The closest were the
+residual gain error at slow transistors with low passives and 110 C (+2.43%) and the
+amplifier's gain there (4.1699 against 4.17).
 
-| Bench | Simulated time | Time a run | Runs |
+The whole CI run took 16 minutes on 8 cores, about 91 core-minutes. Each bench's time a
+run, from file times (one thread a run, eight runs side by side), is below.
+
+| Bench | Simulated | Time a run | Runs |
 |---|---|---|---|
-| calibration | 7.6 us | 2.5 min | 4 operating points and 20 draws |
-| converter | 10.6 us | 4.6 min | 4 |
-| power (core and gate-level controller decks, side by side) | 8.6 us and 1.2 us | 4.6 min | 1 |
-| amplifier | 1.15 us | 78 s | 4 |
-| calstep | 2.4 us | 31 s | 3, 3 more in cdac2.toml, and 3 with the planted fault |
-| offset | | 23 s | 20 draws |
-| cmp_inplace | | 19 s | 20 draws |
-| stability | ac | 7 s | 3 |
+| calibration | 7.6 us | 77 s | 4 operating points and 20 draws |
+| converter | 10.6 us | 2.6 min | 4 |
+| power (core and routed controller decks, side by side) | 8.6 us and 1.2 us | 3.8 min | 1 |
+| agreement (test-mode deck, then the model's block decks) | 7.05 us and the blocks | 2.4 min | 3 |
+| model (five block decks, then the model) | | 54 s | 20 draws at ss |
+| flow (OpenROAD, 2 threads) | | 2.5 min | 1 |
+| amplifier | 1.15 us | 39 s | 4, and 3 with the planted fault |
+| logic (Icarus and Verilator) | | 18 s | 1, and 1 with the planted fault |
+| calstep | 2.4 us | 14 s | 3, 3 more in cdac2.toml, and 3 with the planted fault |
+| offset, cmp_inplace | | 12 s, 7 s | 20 draws each |
+| stability | ac | 3 s | 3 |
 
 ## Use
 
@@ -126,7 +140,8 @@ The power bench simulates the controller as the flow routed it. scripts/gl_spice
 the flow's final Verilog into a SPICE netlist of the kit's cells, in the port order of the
 cells' SPICE subcircuits, and adds each net's capacitance from the flow's SPEF. Yosys's
 own write_spice takes the pin order from the Verilog cell models, which differs from the
-kit's SPICE subcircuits, so it does not serve here.
+kit's SPICE subcircuits, so it does not serve here. Magic's extraction of the routed GDS
+would carry the wiring too, but has not been tried.
 
 ## Layout of the repository
 
