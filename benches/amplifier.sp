@@ -66,7 +66,7 @@ xbias ibias vbp vbpc vbn vbnc vdda vssa bias
 xota xp xn outp outn amp ampb orst orstb phi1 phi1b phi2 phi2b pre preb vcm vrefp
 + vbp vbpc vbn vbnc vdda vssa ota
 xdac2 outp outn tp2 tn2 vrefp vcm vrefn trk trkb
-+ high high high high high high low low low low low low low low low low low low
++ high high high high high high high low low low low low low low low low low low low low low
 + high high high high vdda vssa cdac2
 xcmp2 tp2 tn2 low cmp2p cmp2n vdda vssa comparator
 

@@ -51,7 +51,7 @@ xclk high vssa vssa vdda vdda clk sky130_fd_sc_hd__inv_2
 
 * the other bits rest at vcm, and the comparator stays in reset
 xdac inp inn tp tn vrefp vcm vrefn trk trkb
-+ m5 atvcm atvcm atvcm atvcm atvcm h5 idle idle idle idle idle idle idle idle idle idle idle
++ m5 atvcm atvcm atvcm atvcm atvcm atvcm h5 idle idle idle idle idle idle idle idle idle idle idle idle idle
 + cal3 cal2 cal1 cal0 vdda vssa cdac2
 xcmp tp tn clk outp outn vdda vssa comparator
 

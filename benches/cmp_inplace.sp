@@ -34,7 +34,7 @@ xclk clkin vssa vssa vdda vdda clk2 sky130_fd_sc_hd__inv_1
 
 * stage 2 at code 0 with every bottom plate at vcm, and its comparator
 xdac2 inp inn tp2 tn2 vrefp vcm vrefn trk trkb
-+ high high high high high high low low low low low low low low low low low low
++ high high high high high high high low low low low low low low low low low low low low low
 + high high high high vdda vssa cdac2
 xcmp2 tp2 tn2 clk2 cmp2p cmp2n vdda vssa comparator
 

@@ -15,18 +15,22 @@ TEXT = {"met3": (70, 5), "met4": (71, 5)}
 PITCH_X = 3.7
 PITCH_Y = 4.2
 UNIT = 2.0
-# bridge in two parts, 2.16 um in the main array and 1.8 um outboard, 1.98 units in all:
-# one unit on bp plus the bp wiring, which the extraction puts near 9 fF
-BRIDGE = (2.16, 1.8)
-SCALE_UNITS = 18
+# bridge in three parts, 2.16 um in the main array and 1.8 and 1.5 um outboard, 2.57 units in
+# all: the unit and the half unit on bp plus the bp wiring, which the extraction puts near 11 fF
+BRIDGE = (2.16, 1.8, 1.5)
+# the quarter-q step, half a unit on bp: 1.34 um with its wiring weighs 0.249 q on the extracted array
+HALF = 1.34
+# scaling capacitor Cvd: 17 units and one of 1.75 um, which hold r where 18 units had it once
+# the larger bridge loads ap (extracted array)
+SCALE = [UNIT] * 17 + [1.75]
 RAIL_PITCH = 0.8
 RESET_CLEARANCE = 3.0
 DEVICE_PITCH = 1.3
 SLOTS = (-0.84, -0.42, 0.42, 0.84)
 CALIBRATION = [3] * 8 + [2] * 4 + [1] * 2 + [0]
 
-BUSES = ["bp", "ap", "vssa", "shield"] + ["dp%d" % i for i in range(6)]
-RAILS = ["vssa", "vcm", "vrefp", "vrefn", "trk"] + ["%s%d" % (k, i) for k in "mhl" for i in range(6)]
+BUSES = ["bp", "ap", "vssa", "shield"] + ["dp%d" % i for i in range(6)] + ["dpq"]
+RAILS = ["vssa", "vcm", "vrefp", "vrefn", "trk"] + ["%s%d" % (k, i) for k in "mhl" for i in range(6)] + ["mq", "hq", "lq"]
 TOP_RAILS = ["inp", "trk", "trkb", "vdda", "vrefn"] + ["cal%d" % i for i in range(4)]
 
 cell = gdstk.Cell("cdac2")
@@ -159,6 +163,8 @@ class Array:
                 bottom = "vssa" if unit is None else unit[1]
                 via_y = y - size / 2 - 0.3
                 side.square("via2", x + self.slot(col, bottom), via_y, 0.2)
+                # met3 around the via, which a unit narrower than the slots does not reach
+                side.rect("met3", x + self.slot(col, bottom) - 0.2, via_y - 0.2, x + self.slot(col, bottom) + 0.2, y)
                 tracks[(col, bottom)] = max(tracks.get((col, bottom), via_y), via_y)
                 if unit is None:
                     # dummy: top plate tied to its own plate
@@ -192,7 +198,9 @@ class Array:
 
 
 def calibration_row(side, tracking, y):
-    # one met3 plate per group under its units, so each unit carries the same plate and no other wire
+    # each unit on its own met3 plate, the plates of a group joined by a strip along their lower
+    # edge, clear of the met4 that joins the top plates: no group's plate lies under tp between
+    # units, so a unit's wiring to tp is the same in every group
     groups = {}
     for col, group in enumerate(CALIBRATION):
         x = tracking.center(0, col)[0]
@@ -200,21 +208,19 @@ def calibration_row(side, tracking, y):
         groups.setdefault(group, []).append(x)
         if col + 1 < len(CALIBRATION):
             side.rect("met4", x + 1.0, y - 0.5, x + PITCH_X - 1.0, y + 0.5)
-    taps = {}
     for group, xs in groups.items():
-        side.rect("met3", xs[0] - 1.14, y - 1.14, xs[-1] + 1.14, y + 1.14)
+        side.rect("met3", xs[0] - 1.14, y - 1.14, xs[-1] + 1.14, y - 0.84)
         side.rect("met3", xs[-1] - 0.3, y + 1.0, xs[-1] + 0.3, y + 1.55)
         side.square("via2", xs[-1], y + 1.3, 0.2)
-        taps[group] = xs[-1]
-    return taps
+    return groups
 
 
 def arrays(side):
     # scaling capacitor on its own block, filled from the tracking-switch end
     order = [(r, c) for c in range(13) for r in (1, 0)]
     scale = [[None] * 13 for _ in range(2)]
-    for r, c in order[:SCALE_UNITS]:
-        scale[r][c] = ("tp", "vssa", UNIT)
+    for (r, c), size in zip(order, SCALE):
+        scale[r][c] = ("tp", "vssa", size)
     tracking = Array(side, 7.0, scale)
 
     # main array, common centroid about its middle, with the bridge opposite the one-unit bit
@@ -227,11 +233,16 @@ def arrays(side):
         main[r][c] = main[3 - r][5 - c] = ("ap", net, UNIT)
 
     # attenuation capacitor beside it, behind a column of dummies that shields the main array from tp
-    # the rest of the bridge and the half-unit bit outboard, a dummy apart so that dp0 sees no ap plate
+    # the rest of the bridge and the bp units (0.5 q and 0.25 q) outboard, a dummy apart so that
+    # dp0 and dpq see no ap plate
     grid = []
     for r in range(4):
         attenuation = [None if (r, c) in ((0, 0), (3, 3)) else ("tp", "ap", UNIT) for c in range(4)]
-        outboard = [("ap", "bp", BRIDGE[1]), None, ("bp", "dp0", UNIT)] if r == 0 else [None] * 3
+        outboard = [None] * 3
+        if r == 0:
+            outboard = [("ap", "bp", BRIDGE[1]), None, ("bp", "dp0", UNIT)]
+        if r == 1:
+            outboard = [("ap", "bp", BRIDGE[2]), None, ("bp", "dpq", HALF)]
         grid.append(attenuation + [None] + main[r] + outboard)
     x0 = tracking.x0 + tracking.cols * PITCH_X + 3.0
     return tracking, Array(side, x0, grid)
@@ -243,7 +254,7 @@ def draw_side(sign, name, extent):
 
     # bottom-plate buses below the arrays, then the switch row, then the control rails
     bus_y = {net: -1.9 - RAIL_PITCH * i for i, net in enumerate(BUSES)}
-    device_y = bus_y["dp5"] - 2.0
+    device_y = bus_y[BUSES[-1]] - 2.0
     rail_y = {net: device_y - 2.0 - RAIL_PITCH * i for i, net in enumerate(RAILS)}
     buses = {}
     tracking.draw(bus_y, buses)
@@ -251,7 +262,7 @@ def draw_side(sign, name, extent):
 
     # calibration row above the scaling block, its switches above it
     cal_y = (tracking.rows + 0.5) * PITCH_Y
-    taps = calibration_row(side, tracking, cal_y)
+    groups = calibration_row(side, tracking, cal_y)
     switch_y = cal_y + 3.0
     trunk_y = attenuated.center(attenuated.rows - 1, 0)[1] + 2.2
     top_y = {net: trunk_y + 1.2 + RAIL_PITCH * i for i, net in enumerate(TOP_RAILS)}
@@ -286,6 +297,7 @@ def draw_side(sign, name, extent):
     high, low = ("vrefp", "vrefn") if name == "p" else ("vrefn", "vrefp")
     for i in range(5, -1, -1):
         devices += [("dp%d" % i, "m%d" % i, "vcm"), ("dp%d" % i, "h%d" % i, high), ("dp%d" % i, "l%d" % i, low)]
+    devices += [("dpq", "mq", "vcm"), ("dpq", "hq", high), ("dpq", "lq", low)]
     places = [attenuated.x0 + 0.8]
     x = places[0] + RESET_CLEARANCE
     while len(places) < len(devices):
@@ -324,14 +336,20 @@ def draw_side(sign, name, extent):
     for net, xs in buses.items():
         side.rect("met3", min(xs) - 0.4, bus_y[net] - 0.2, max(xs) + 0.4, bus_y[net] + 0.2)
 
-    # calibration switches over their plates, gate and source up to the top rails
+    # calibration switches, one minimum switch over each unit, so that the junction a removed
+    # group leaves on tp grows with its units; a group's drains share a met2 strap down to its plate
     top_devices = []
-    for group, x in taps.items():
-        d, g, s = transistor(side, x, switch_y, 0.42, "n", up=False)
-        via_stack(side, *d, "met1", "met2")
-        stub(side, "met2", x, cal_y + 1.115, d[1])
-        tap(side, x - 1.3, switch_y, "p", metal=False)
-        top_devices += [(g, "cal%d" % group), (s, "vrefn")]
+    strap_y = cal_y + 1.8
+    for group, xs in groups.items():
+        for x in xs:
+            d, g, s = transistor(side, x, switch_y, 0.42, "n", up=False)
+            via_stack(side, *d, "met1", "met2")
+            stub(side, "met2", x, strap_y - 0.14, d[1])
+            if x != xs[0] or group != CALIBRATION[0]:
+                tap(side, x - 1.3, switch_y, "p", metal=False)
+            top_devices += [(g, "cal%d" % group), (s, "vrefn")]
+        side.rect("met2", xs[0] - 0.14, strap_y - 0.14, xs[-1] + 0.14, strap_y + 0.14)
+        stub(side, "met2", xs[-1], cal_y + 1.115, strap_y)
 
     # tracking switches, drains joined on met4 to the calibration row and the tp trunk
     pfet_x, nfet_x = 2.8, 5.2

@@ -1,4 +1,4 @@
-.subckt cdac2 inp inn tp tn vrefp vcm vrefn trk trkb m5 m4 m3 m2 m1 m0 h5 h4 h3 h2 h1 h0 l5 l4 l3 l2 l1 l0 cal3 cal2 cal1 cal0 vdda vssa
+.subckt cdac2 inp inn tp tn vrefp vcm vrefn trk trkb m5 m4 m3 m2 m1 m0 mq h5 h4 h3 h2 h1 h0 hq l5 l4 l3 l2 l1 l0 lq cal3 cal2 cal1 cal0 vdda vssa
 
 * The main array sits behind a 14-unit attenuation capacitor and is reset to vcm while
 * tracking. Placed on the top plate itself, an 8 q step would need a fractional 3.1 units.
@@ -8,7 +8,7 @@
 xtracknp tp trk inp vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ron 2.7k at 0.5 V ss, 1.6 ns on 0.55 pF
 xtrackpp tp trkb inp vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches the nfet for injection
 
-* positive scaling capacitor, 18 units put 64 r at 71 to 76 at the corners on the extracted array
+* positive scaling capacitor, 17.7 units put 64 r at 71 to 76 at the corners on the extracted array
 xscalep_0 tp vssa sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xscalep_1 tp vssa sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xscalep_2 tp vssa sky130_fd_pr__cap_mim_m3_1 w=2 l=2
@@ -26,7 +26,7 @@ xscalep_13 tp vssa sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xscalep_14 tp vssa sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xscalep_15 tp vssa sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xscalep_16 tp vssa sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xscalep_17 tp vssa sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xscalep_17 tp vssa sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 $ trimmed to hold r, which the larger bridge's load on ap raised by 0.5%
 
 * positive calibration array
 xcalp0_0 tp kp0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
@@ -44,10 +44,10 @@ xcalp3_4 tp kp3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcalp3_5 tp kp3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcalp3_6 tp kp3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcalp3_7 tp kp3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcalswp0 kp0 cal0 vrefn vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size, junction left on a removed unit
-xcalswp1 kp1 cal1 vrefn vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size, junction left on a removed unit
-xcalswp2 kp2 cal2 vrefn vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size, junction left on a removed unit
-xcalswp3 kp3 cal3 vrefn vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size, junction left on a removed unit
+xcalswp0 kp0 cal0 vrefn vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1 $ one minimum switch a unit, so the junction left on a removed group grows with its units
+xcalswp1 kp1 cal1 vrefn vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 $ one minimum switch a unit, so the junction left on a removed group grows with its units
+xcalswp2 kp2 cal2 vrefn vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 $ one minimum switch a unit, so the junction left on a removed group grows with its units
+xcalswp3 kp3 cal3 vrefn vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 $ one minimum switch a unit, so the junction left on a removed group grows with its units
 
 * positive attenuation capacitor
 xattp_0 tp ap sky130_fd_pr__cap_mim_m3_1 w=2 l=2
@@ -89,9 +89,11 @@ xcp3_3 ap dp3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcp2_0 ap dp2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcp2_1 ap dp2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcp1_0 ap dp1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xbridgep_0 ap bp sky130_fd_pr__cap_mim_m3_1 w=2.16 l=2.16 $ with _1, 1.98 units: one unit plus the 9 fF of bp wiring in extraction
-xbridgep_1 ap bp sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 $ outboard part, set on the extracted array for the half-q step
+xbridgep_0 ap bp sky130_fd_pr__cap_mim_m3_1 w=2.16 l=2.16 $ with _1 and _2, 2.57 units: one unit, the half unit and the 11 fF of bp wiring in extraction
+xbridgep_1 ap bp sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 $ outboard part
+xbridgep_2 ap bp sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ outboard part, set on the extracted array for the half-q and quarter-q steps
 xcp0_0 bp dp0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcpq_0 bp dpq sky130_fd_pr__cap_mim_m3_1 w=1.34 l=1.34 $ half unit, the quarter-q step: 0.249 q with its dpq wiring on the extracted array at tt
 xresetap ap trk vcm vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size, settles in tracking
 xresetbp bp trk vcm vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size, settles in tracking
 
@@ -114,12 +116,15 @@ xlp1 dp1 l1 vrefn vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 xmp0 dp0 m0 vcm vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xhp0 dp0 h0 vrefp vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xlp0 dp0 l0 vrefn vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmpq dpq mq vcm vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size as for the unit, half its load
+xhpq dpq hq vrefp vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlpq dpq lq vrefn vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * negative tracking switch
 xtracknn tn trk inn vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ron 2.7k at 0.5 V ss, 1.6 ns on 0.55 pF
 xtrackpn tn trkb inn vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches the nfet for injection
 
-* negative scaling capacitor, 18 units put 64 r at 71 to 76 at the corners on the extracted array
+* negative scaling capacitor, 17.7 units put 64 r at 71 to 76 at the corners on the extracted array
 xscalen_0 tn vssa sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xscalen_1 tn vssa sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xscalen_2 tn vssa sky130_fd_pr__cap_mim_m3_1 w=2 l=2
@@ -137,7 +142,7 @@ xscalen_13 tn vssa sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xscalen_14 tn vssa sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xscalen_15 tn vssa sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xscalen_16 tn vssa sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xscalen_17 tn vssa sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xscalen_17 tn vssa sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 $ trimmed to hold r, which the larger bridge's load on an raised by 0.5%
 
 * negative calibration array
 xcaln0_0 tn kn0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
@@ -155,10 +160,10 @@ xcaln3_4 tn kn3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcaln3_5 tn kn3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcaln3_6 tn kn3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcaln3_7 tn kn3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcalswn0 kn0 cal0 vrefn vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size, junction left on a removed unit
-xcalswn1 kn1 cal1 vrefn vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size, junction left on a removed unit
-xcalswn2 kn2 cal2 vrefn vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size, junction left on a removed unit
-xcalswn3 kn3 cal3 vrefn vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size, junction left on a removed unit
+xcalswn0 kn0 cal0 vrefn vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1 $ one minimum switch a unit, so the junction left on a removed group grows with its units
+xcalswn1 kn1 cal1 vrefn vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 $ one minimum switch a unit, so the junction left on a removed group grows with its units
+xcalswn2 kn2 cal2 vrefn vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 $ one minimum switch a unit, so the junction left on a removed group grows with its units
+xcalswn3 kn3 cal3 vrefn vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 $ one minimum switch a unit, so the junction left on a removed group grows with its units
 
 * negative attenuation capacitor
 xattn_0 tn an sky130_fd_pr__cap_mim_m3_1 w=2 l=2
@@ -200,9 +205,11 @@ xcn3_3 an dn3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcn2_0 an dn2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcn2_1 an dn2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcn1_0 an dn1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xbridgen_0 an bn sky130_fd_pr__cap_mim_m3_1 w=2.16 l=2.16 $ with _1, 1.98 units: one unit plus the 9 fF of bn wiring in extraction
-xbridgen_1 an bn sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 $ outboard part, set on the extracted array for the half-q step
+xbridgen_0 an bn sky130_fd_pr__cap_mim_m3_1 w=2.16 l=2.16 $ with _1 and _2, 2.57 units: one unit, the half unit and the 11 fF of bn wiring in extraction
+xbridgen_1 an bn sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 $ outboard part
+xbridgen_2 an bn sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ outboard part, set on the extracted array for the half-q and quarter-q steps
 xcn0_0 bn dn0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcnq_0 bn dnq sky130_fd_pr__cap_mim_m3_1 w=1.34 l=1.34 $ half unit, the quarter-q step: 0.249 q with its dnq wiring on the extracted array at tt
 xresetan an trk vcm vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size, settles in tracking
 xresetbn bn trk vcm vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size, settles in tracking
 
@@ -225,5 +232,8 @@ xln1 dn1 l1 vrefp vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 xmn0 dn0 m0 vcm vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xhn0 dn0 h0 vrefn vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xln0 dn0 l0 vrefp vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmnq dnq mq vcm vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size as for the unit, half its load
+xhnq dnq hq vrefn vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlnq dnq lq vrefp vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends cdac2

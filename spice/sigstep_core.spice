@@ -3,7 +3,7 @@
 + s1_smp s1_rst s1_hi6 s1_hi5 s1_hi4 s1_hi3 s1_hi2 s1_hi1 s1_hi0
 + s1_lo6 s1_lo5 s1_lo4 s1_lo3 s1_lo2 s1_lo1 s1_lo0
 + cmp1_en cmp2_en amp orst s2_trk
-+ s2_hi5 s2_hi4 s2_hi3 s2_hi2 s2_hi1 s2_hi0 s2_lo5 s2_lo4 s2_lo3 s2_lo2 s2_lo1 s2_lo0
++ s2_hi6 s2_hi5 s2_hi4 s2_hi3 s2_hi2 s2_hi1 s2_hi0 s2_lo6 s2_lo5 s2_lo4 s2_lo3 s2_lo2 s2_lo1 s2_lo0
 + code3 code2 code1 code0 cmp1 cmp2
 
 * stage 1
@@ -19,7 +19,7 @@ xota tp1 tn1 op on ampg ampgb orstg orstgb phi1 phi1b phi2 phi2b pre preb vcm vr
 
 * stage 2
 xdac2 op on tp2 tn2 vrefp vcm vrefn trk trkb
-+ m25 m24 m23 m22 m21 m20 h25 h24 h23 h22 h21 h20 l25 l24 l23 l22 l21 l20
++ m26 m25 m24 m23 m22 m21 m20 h26 h25 h24 h23 h22 h21 h20 l26 l25 l24 l23 l22 l21 l20
 + cal3 cal2 cal1 cal0 vdda vssa cdac2
 xcmp2 tp2 tn2 clk2 cmp2 cmp2b vdda vssa comparator
 
@@ -32,7 +32,8 @@ xd12 s1_hi2 s1_lo2 m12 h12 l12 vddd vssd swdrv
 xd11 s1_hi1 s1_lo1 m11 h11 l11 vddd vssd swdrv
 xd10 s1_hi0 s1_lo0 m10 h10 l10 vddd vssd swdrv
 
-* stage-2 bottom plates
+* stage-2 bottom plates: bits 6 to 1 on the groups of 8, 8, 4, 2, 1 and 0.5 q, bit 0 on the quarter-q unit
+xd26 s2_hi6 s2_lo6 m26 h26 l26 vddd vssd swdrv
 xd25 s2_hi5 s2_lo5 m25 h25 l25 vddd vssd swdrv
 xd24 s2_hi4 s2_lo4 m24 h24 l24 vddd vssd swdrv
 xd23 s2_hi3 s2_lo3 m23 h23 l23 vddd vssd swdrv

@@ -21,8 +21,8 @@ rinp inpsrc inp 2k
 vinnsrc innsrc 0 0.49
 rinn innsrc inn 2k
 
-* Weights first: track to 70 ns, then bits 5 to 0 leave vcm for the references 20 ns
-* apart from 95 ns, and all return by 292 ns. From 300 ns one code a 150 ns slot, in
+* Weights first: track to 70 ns, then bits 5 to 0 and the quarter-q bit leave vcm for the
+* references 20 ns apart from 95 ns, and all return by 292 ns. From 300 ns one code a 150 ns slot, in
 * which only bit 5 steps, as in the calstep bench.
 vtrack track 0 pwl(0 0 4n 0 4.2n {vdd} 70n {vdd} 70.2n 0 304n 0 304.2n {vdd} 370n {vdd} 370.2n 0
 + 454n 0 454.2n {vdd} 520n {vdd} 520.2n 0 604n 0 604.2n {vdd} 670n {vdd} 670.2n 0
@@ -47,6 +47,8 @@ vm1n m1n 0 pwl(0 0 175n 0 175.2n {vdd} 290n {vdd} 290.2n 0)
 vh1n h1n 0 pwl(0 {vdd} 177n {vdd} 177.2n 0 288n 0 288.2n {vdd})
 vm0n m0n 0 pwl(0 0 195n 0 195.2n {vdd} 290n {vdd} 290.2n 0)
 vh0n h0n 0 pwl(0 {vdd} 197n {vdd} 197.2n 0 288n 0 288.2n {vdd})
+vmqn mqn 0 pwl(0 0 215n 0 215.2n {vdd} 290n {vdd} 290.2n 0)
+vhqn hqn 0 pwl(0 {vdd} 217n {vdd} 217.2n 0 288n 0 288.2n {vdd})
 vcode0 code0 0 pulse(0 {vdd} 460n 0.2n 0.2n 149.6n 300n)
 vcode1 code1 0 pulse(0 {vdd} 610n 0.2n 0.2n 299.6n 600n)
 vcode2 code2 0 pulse(0 {vdd} 910n 0.2n 0.2n 599.6n 1200n)
@@ -69,6 +71,8 @@ xm1 m1n vssa vssa vdda vdda m1 sky130_fd_sc_hd__inv_2
 xh1 h1n vssa vssa vdda vdda h1 sky130_fd_sc_hd__inv_2
 xm0 m0n vssa vssa vdda vdda m0 sky130_fd_sc_hd__inv_2
 xh0 h0n vssa vssa vdda vdda h0 sky130_fd_sc_hd__inv_2
+xmq mqn vssa vssa vdda vdda mq sky130_fd_sc_hd__inv_2
+xhq hqn vssa vssa vdda vdda hq sky130_fd_sc_hd__inv_2
 xcal0 code0 vssa vssa vdda vdda cal0 sky130_fd_sc_hd__inv_2
 xcal1 code1 vssa vssa vdda vdda cal1 sky130_fd_sc_hd__inv_2
 xcal2 code2 vssa vssa vdda vdda cal2 sky130_fd_sc_hd__inv_2
@@ -78,7 +82,7 @@ xclk high vssa vssa vdda vdda clk sky130_fd_sc_hd__inv_2
 
 * stage 2 with the comparator in reset as its load
 xdac inp inn tp tn vrefp vcm vrefn trk trkb
-+ m5 m4 m3 m2 m1 m0 h5 h4 h3 h2 h1 h0 idle idle idle idle idle idle
++ m5 m4 m3 m2 m1 m0 mq h5 h4 h3 h2 h1 h0 hq idle idle idle idle idle idle idle
 + cal3 cal2 cal1 cal0 vdda vssa cdac2
 xcmp tp tn clk outp outn vdda vssa comparator
 
@@ -87,9 +91,9 @@ save v(tp) v(tn)
 tran 0.1n 2700n
 let top = v(tp) - v(tn)
 
-* bit steps at code 0, in mV at the top plates
+* bit steps at code 0, in mV at the top plates: 8, 8, 4, 2, 1, 0.5 and 0.25 q
 let bit = 0
-while bit < 6
+while bit < 7
   let before = 94n + 20n * bit
   let after = 112n + 20n * bit
   meas tran held find top at=$&before
