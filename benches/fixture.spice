@@ -28,6 +28,6 @@ rrst rst_s rst_n 50
 
 * converter, in normal mode
 xadc vdda vssa vddd vssd vinp vinn vrefp vcm vrefn ibias clk rst_n
-+ vssd vssd vssd vssd vssd vssd vssd
++ vssd vssd vssd vssd vssd vssd vssd vssd
 + dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 dvalid
 + cal3 cal2 cal1 cal0 cal_busy cal_range sigstep

@@ -32,8 +32,9 @@ rrst rst_s rst_n 50
 vtest test_s 0 pwl(0 0 300n 0 300.2n {vdd} 5.2u {vdd} 5.2002u 0)
 rtest test_s test 50
 
-* forced code, enabled after the delta is read out and before cycle 7 of the next conversion
-vforce_en force_en_s 0 pwl(0 0 6.6u 0 6.6002u {vdd})
+* forced code, enabled in the second measurement cycle before cycle 17, where the controller
+* starts to sample it for the next conversion
+vforce_en force_en_s 0 pwl(0 0 6.2u 0 6.2002u {vdd})
 rforce_en force_en_s force_en 50
 vforce3 force3_s 0 pwl(0 0 300n 0 300.2n {force_code >= 8 ? vdd : 0})
 rforce3 force3_s force3 50
@@ -46,6 +47,6 @@ rforce0 force0_s force0 50
 
 * converter, calibration requested only by reset
 xadc vdda vssa vddd vssd vinp vinn vrefp vcm vrefn ibias clk rst_n
-+ vssd test force_en force3 force2 force1 force0
++ vssd test force_en force3 force2 force1 force0 vssd
 + dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 dvalid
 + cal3 cal2 cal1 cal0 cal_busy cal_range sigstep

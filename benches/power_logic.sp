@@ -26,13 +26,13 @@ vcmp2 cmp2_source 0 pwl(0 0 797n 0 797.1n {vdd} 897n {vdd} 897.1n 0 947n 0 947.1
 + 997n {vdd} 997.1n 0)
 rcmp2 cmp2_source cmp2 50
 
-xctrl clk rst_n vssd vssd vssd vssd vssd vssd vssd cmp1 cmp2
+xctrl clk rst_n vssd vssd vssd vssd vssd vssd vssd vssd cmp1 cmp2
 + dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 dvalid
 + cal3 cal2 cal1 cal0 cal_busy cal_range
 + s1_smp s1_rst s1_hi6 s1_hi5 s1_hi4 s1_hi3 s1_hi2 s1_hi1 s1_hi0
 + s1_lo6 s1_lo5 s1_lo4 s1_lo3 s1_lo2 s1_lo1 s1_lo0
 + cmp1_en cmp2_en amp orst s2_trk
-+ s2_hi5 s2_hi4 s2_hi3 s2_hi2 s2_hi1 s2_hi0 s2_lo5 s2_lo4 s2_lo3 s2_lo2 s2_lo1 s2_lo0
++ s2_hi6 s2_hi5 s2_hi4 s2_hi3 s2_hi2 s2_hi1 s2_hi0 s2_lo6 s2_lo5 s2_lo4 s2_lo3 s2_lo2 s2_lo1 s2_lo0
 + code3 code2 code1 code0 vddd vssd sigstep_ctrl_gl
 
 * next-stage load of every output, about the inv_1 and nor4_1 inputs of one switch driver
@@ -74,12 +74,14 @@ xload_cmp2_en cmp2_en vssd vssd vload vload cmp2_en_b sky130_fd_sc_hd__inv_2
 xload_amp amp vssd vssd vload vload amp_b sky130_fd_sc_hd__inv_2
 xload_orst orst vssd vssd vload vload orst_b sky130_fd_sc_hd__inv_2
 xload_s2_trk s2_trk vssd vssd vload vload s2_trk_b sky130_fd_sc_hd__inv_2
+xload_s2_hi6 s2_hi6 vssd vssd vload vload s2_hi6_b sky130_fd_sc_hd__inv_2
 xload_s2_hi5 s2_hi5 vssd vssd vload vload s2_hi5_b sky130_fd_sc_hd__inv_2
 xload_s2_hi4 s2_hi4 vssd vssd vload vload s2_hi4_b sky130_fd_sc_hd__inv_2
 xload_s2_hi3 s2_hi3 vssd vssd vload vload s2_hi3_b sky130_fd_sc_hd__inv_2
 xload_s2_hi2 s2_hi2 vssd vssd vload vload s2_hi2_b sky130_fd_sc_hd__inv_2
 xload_s2_hi1 s2_hi1 vssd vssd vload vload s2_hi1_b sky130_fd_sc_hd__inv_2
 xload_s2_hi0 s2_hi0 vssd vssd vload vload s2_hi0_b sky130_fd_sc_hd__inv_2
+xload_s2_lo6 s2_lo6 vssd vssd vload vload s2_lo6_b sky130_fd_sc_hd__inv_2
 xload_s2_lo5 s2_lo5 vssd vssd vload vload s2_lo5_b sky130_fd_sc_hd__inv_2
 xload_s2_lo4 s2_lo4 vssd vssd vload vload s2_lo4_b sky130_fd_sc_hd__inv_2
 xload_s2_lo3 s2_lo3 vssd vssd vload vload s2_lo3_b sky130_fd_sc_hd__inv_2

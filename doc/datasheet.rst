@@ -28,14 +28,38 @@ After reset, and on CAL_REQ, the converter measures its inter-stage gain ratio
 r. The first-stage top plates are reset to VCM, and the unit capacitor C0 steps
 from one reference to the other, which puts plus one first-stage LSB on the
 residue (D+ cycle) and then minus one (D- cycle). The second stage resolves
-each to half an LSB, taking the last comparison five times under a majority
-vote. The delta D+ - D- is 64 r, free of the amplifier's and comparator's
-offsets. A table maps it to the code k of the 4-bit calibration array on the
-second-stage top plates. Code k takes c_k units off a top plate of N, and c_k
-comes from the gain steps measured on the extracted array at tt. Because N,
-which sets the second-stage step, moves with r, the table takes N = N0 r / r0
-at r = delta / 64 and picks the code whose r (N - c_k) / N lies nearest 1. The
-code changes only while the second stage tracks.
+each to a quarter of an LSB. After its six usual comparisons it switches a
+0.5 q and then a 0.25 q step, and takes the last comparison five times under a
+majority vote. The delta D+ - D- is 128 r in quarter counts, free of the
+amplifier's and comparator's offsets. A table maps it to the code k of the
+4-bit calibration array on the second-stage top plates. Code k takes c_k units
+off a top plate of N, and c_k comes from the gain steps measured on the
+extracted array at tt. Because N, which sets the second-stage step, moves with
+r, the table takes N = N0 r / r0 at r = delta / 128 and picks the code whose
+r (N - c_k) / N lies nearest 1. The code changes only while the second stage
+tracks.
+
+A measurement cycle lasts 20 clock cycles like a conversion:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cycles
+     - Measurement cycle
+   * - 0 to 2
+     - first-stage top plates reset, C0 steps at the end of cycle 2
+   * - 3 to 5
+     - amplify, second stage tracks
+   * - 6 to 11
+     - second-stage comparisons down to the 0.5 q step (D2)
+   * - 12
+     - half-LSB comparison, switches the 0.25 q step
+   * - 13 to 17
+     - quarter-LSB comparison, five times under a majority vote
+   * - 18
+     - code taken, Q = 4 D2 + 2 h + vote (0 to 191)
+
+Conversions keep their own timing, with the 0.5 q and 0.25 q steps left at VCM.
 
 Ports
 -----
@@ -64,23 +88,38 @@ Ports
    * - CAL_REQ, TEST, FORCE_EN, FORCE[3:0]
      - in
      - calibration request, production test mode, forced calibration code
+   * - CAL_AVG
+     - in
+     - averaged calibration, sampled where a calibration run starts
    * - DOUT[9:0], DVALID
      - out
      - code, or the delta in test mode, and its one-cycle strobe
    * - CAL[3:0], CAL_BUSY, CAL_RANGE
      - out
-     - mapped code, measurement running, delta outside 67 to 80 or an end
-       code of the second stage
+     - mapped code, measurement running, delta outside 134 to 160 quarter
+       counts or an end code of the second stage
+
+Averaged calibration
+--------------------
+
+With CAL_AVG high where a calibration run starts, the run makes eight
+measurement pairs back to back instead of one and maps the rounded mean of
+their deltas, (sum + 4) / 8. A pair whose D- exceeds its D+ counts as zero.
+CAL_RANGE is raised when any pair would raise it. CAL_AVG passes through a
+two-stage synchroniser like TEST and is sampled only at that boundary, so a
+change during a run takes effect at the next run. CAL_BUSY stays high through
+the whole run, about 16 us, and CAL changes once, at its end.
 
 Production test mode
 --------------------
 
-With TEST high at a conversion boundary the controller runs the two measurement
-cycles instead of a conversion and reads the result out. TEST is sampled
-through a two-stage synchroniser near the end of each conversion, so it must be
-raised at least three cycles before the boundary. Held high, it starts a new
-pair after every pair, and no conversions run. The tester therefore lowers TEST
-once the pair has started and reads the result after it.
+With TEST high at a conversion boundary the controller runs a calibration
+instead of a conversion and reads the result out, once at the end of the run
+in either mode. TEST is sampled through a two-stage synchroniser near the end
+of each conversion, so it must be raised at least three cycles before the
+boundary. Held high, it starts a new run after every run, and no conversions
+run. The tester therefore lowers TEST once the run has started and reads the
+result after it.
 
 .. list-table::
    :header-rows: 1
@@ -88,23 +127,33 @@ once the pair has started and reads the result after it.
    * - Output
      - In test mode
    * - DOUT[6:0]
-     - delta D+ - D- in half-LSB counts, offset-free, 64 r (67 to 80 in range)
-   * - DOUT[9:7]
+     - delta D+ - D- in half-LSB counts, offset-free, 64 r (67 to 80 in range),
+       or the mean of an averaged run
+   * - DOUT[7]
+     - the quarter count of the delta, as a fraction bit
+   * - DOUT[9:8]
      - 0
    * - DVALID
-     - high for one cycle when DOUT carries the delta, once a pair
+     - high for one cycle, the last of the run's last D- cycle, when DOUT
+       carries the delta
    * - CAL[3:0]
      - the code that the table maps the delta to
    * - CAL_RANGE
-     - delta outside 67 to 80, or D+ or D- at an end code of the second stage
+     - delta outside 134 to 160 quarter counts (67 to 80 half counts) in any
+       pair, or D+ or D- at an end code of the second stage
    * - CAL_BUSY
      - high from the request until the first conversion with the new code
 
 While FORCE_EN is high, the code applied to the calibration array (CODE) is
-FORCE instead of CAL. The controller registers it at cycle 7 of a conversion,
-so it changes only while the second stage tracks, and only in conversions. CAL
-keeps showing the mapped code, so the tester can read the measured code and
-apply another one to check the array's steps.
+FORCE instead of CAL. The controller samples FORCE_EN and FORCE together at
+the ends of cycles 17 and 18 of every conversion or measurement cycle and takes
+them at the boundary only when both samples agree, so pins that move at a
+sampling edge give the old code or the new one, never a mix. The word taken
+is applied at cycle 7 of the next conversion, so CODE changes only while the
+second stage tracks, and only in conversions. FORCE_EN and FORCE must
+therefore be set before the end of cycle 17 of the conversion or measurement
+cycle before the one that is to use them. CAL keeps showing the mapped code, so the tester can
+read the measured code and apply another one to check the array's steps.
 
 Operating range
 ---------------

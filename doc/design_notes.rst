@@ -404,4 +404,18 @@ Reset that never took hold in Verilator
    synchroniser saw no edge while RST_N was low from time zero, and the logic
    bench failed twice at 55 ns. The bench now runs the clock for four cycles
    before it asserts reset, and the Icarus reset test still covers reset held
-   from power-up.
+   from power-up. A controller built with no warm-up starts a pair within
+   those four cycles, so the bench counts the pairs after reset from the
+   moment RST_N falls.
+
+Forced code taken half updated
+   FORCE_EN and FORCE were registered into CODE at cycle 7 with no
+   synchroniser, so pins that moved at that edge could apply, for a whole
+   conversion, a code that was neither the old one nor the new one (R24). The
+   controller now samples both at the ends of cycles 17 and 18, takes the word
+   at the boundary only when the two samples agree, and keeps the last word
+   taken otherwise. The logic bench moves the pins across every rising edge of
+   a conversion, some bits 100 ps before the edge and the rest 100 ps after,
+   and reads CODE in the next three conversions. Run against the old
+   registration, in the controller and the reference alike, that case read a
+   mixed code after the edge ending cycle 7.

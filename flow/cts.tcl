@@ -1,7 +1,7 @@
 source $::env(SIGSTEP_ROOT)/flow/padding.tcl
 
 # clock nets left unbuffered
-# CLK drives the five gates and the eight ungated registers itself, and each gate drives
+# CLK drives the seven gates and the eight ungated registers itself, and each gate drives
 # its own bank. A tree's buffers toggle every cycle and cost more power than the skew
 # that they remove, which hold repair covers at 50 ns.
 set clock_nets [list [get_name [get_nets CLK]]]

@@ -22,9 +22,10 @@ set_input_delay -clock CLK -max [expr {$period / 2 + 15.0}] $decisions
 set_input_delay -clock CLK -min [expr {$period / 2}] $decisions
 
 # asynchronous inputs
-# RST_N, CAL_REQ and TEST pass through synchronisers, and FORCE_EN and FORCE are
-# static while used. Each keeps a bound of one period and has no hold check.
-set asynchronous [get_ports {RST_N CAL_REQ TEST FORCE_EN FORCE[*]}]
+# RST_N, CAL_REQ, TEST and CAL_AVG pass through synchronisers, and FORCE_EN and FORCE
+# are sampled twice and taken only when both samples agree. Each keeps a bound of one
+# period and has no hold check.
+set asynchronous [get_ports {RST_N CAL_REQ TEST CAL_AVG FORCE_EN FORCE[*]}]
 set_max_delay $period -ignore_clock_latency -from $asynchronous
 set_false_path -hold -from $asynchronous
 

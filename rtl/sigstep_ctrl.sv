@@ -1,12 +1,16 @@
 `timescale 1ns/1ps
 
-module sigstep_ctrl (
+module sigstep_ctrl #(
+    parameter int WARMUP    = 4,
+    parameter int AVG_PAIRS = 8
+) (
     input  logic       CLK,
     input  logic       RST_N,
     input  logic       CAL_REQ,
     input  logic       TEST,
     input  logic       FORCE_EN,
     input  logic [3:0] FORCE,
+    input  logic       CAL_AVG,
     input  logic       CMP1,
     input  logic       CMP2,
     output logic [9:0] DOUT,
@@ -23,8 +27,8 @@ module sigstep_ctrl (
     output logic       AMP,
     output logic       ORST,
     output logic       S2_TRK,
-    output logic [5:0] S2_HI,
-    output logic [5:0] S2_LO,
+    output logic [6:0] S2_HI,
+    output logic [6:0] S2_LO,
     output logic [3:0] CODE
 );
 
@@ -34,16 +38,25 @@ module sigstep_ctrl (
   localparam logic [1:0] SLOT_PLUS   = 2'd1;
   localparam logic [1:0] SLOT_MINUS  = 2'd2;
   localparam logic [4:0] LAST_CYCLE  = 5'd19;
-  localparam logic [2:0] WARMUP      = 3'd4;
   localparam int         OFFSET_K    = 16;
+  localparam int         WARMUP_BITS = WARMUP > 0 ? $clog2(WARMUP + 1) : 1;
+  localparam int         PAIR_BITS   = AVG_PAIRS > 1 ? $clog2(AVG_PAIRS) : 1;
+  localparam int         SUM_BITS    = 8 + PAIR_BITS;
+
+  // the mean is taken by a shift
+  if (AVG_PAIRS < 2 || (AVG_PAIRS & (AVG_PAIRS - 1)) != 0) begin : pairs_check
+    $error("AVG_PAIRS must be a power of two of at least 2");
+  end
 
   // synchronisers
   logic [1:0] reset_pipe;
   logic       reset_n;
   logic [2:0] request_pipe;
   logic [1:0] test_pipe;
+  logic [1:0] average_pipe;
   logic       request_edge;
   logic       test_sync;
+  logic       average_sync;
 
   assign reset_n = reset_pipe[1];
 
@@ -54,14 +67,22 @@ module sigstep_ctrl (
 
   assign request_edge = request_pipe[1] & ~request_pipe[2];
   assign test_sync    = test_pipe[1];
+  assign average_sync = average_pipe[1];
 
   // slot state, held in the control bank
-  logic [1:0] slot;
-  logic [1:0] slot_next;
-  logic [2:0] warmup;
-  logic       pending;
-  logic       test_pair;
-  logic       fresh;
+  logic [1:0]             slot;
+  logic [1:0]             slot_next;
+  logic [WARMUP_BITS-1:0] warmup;
+  logic                   pending;
+  logic                   test_pair;
+  logic                   fresh;
+  logic                   averaging;
+  logic [PAIR_BITS-1:0]   pair;
+  logic                   first_pair;
+  logic                   last_pair;
+  logic                   continuing;
+  logic                   starting;
+  logic [4:0]             force_held;
 
   // cycle counter
   logic [4:0] cycle;
@@ -74,11 +95,19 @@ module sigstep_ctrl (
   assign cycle_next = boundary ? 5'd0 : cycle + 5'd1;
   assign measuring  = slot != SLOT_NORMAL;
 
+  // an averaged run takes its pairs back to back
+  assign first_pair = pair == '0;
+  assign last_pair  = !averaging || pair == PAIR_BITS'(AVG_PAIRS - 1);
+  assign continuing = slot == SLOT_MINUS && !last_pair;
+
   always_comb
-    if (slot == SLOT_PLUS)                slot_next = SLOT_MINUS;
-    else if (warmup != WARMUP)            slot_next = SLOT_NORMAL;
-    else if (pending || test_sync)        slot_next = SLOT_PLUS;
-    else                                  slot_next = SLOT_NORMAL;
+    if (slot == SLOT_PLUS)                        slot_next = SLOT_MINUS;
+    else if (continuing)                          slot_next = SLOT_PLUS;
+    else if (warmup != WARMUP_BITS'(WARMUP))      slot_next = SLOT_NORMAL;
+    else if (pending || test_sync)                slot_next = SLOT_PLUS;
+    else                                          slot_next = SLOT_NORMAL;
+
+  assign starting = slot_next == SLOT_PLUS && !continuing;
 
   assign measuring_next = boundary ? slot_next != SLOT_NORMAL : measuring;
 
@@ -92,34 +121,44 @@ module sigstep_ctrl (
   logic stage2_enable;
   logic control_enable;
   logic result_enable;
+  logic fine_enable;
+  logic calibration_enable;
   logic phase_clock;
   logic stage1_clock;
   logic stage2_clock;
   logic control_clock;
   logic result_clock;
+  logic fine_clock;
+  logic calibration_clock;
 
   assign phase_enable   = boundary
                         | (!measuring && (cycle == 5'd1 || cycle == 5'd7 || cycle == 5'd10
                                           || cycle == 5'd11 || cycle == 5'd16))
                         | (measuring && (cycle == 5'd1 || cycle == 5'd2 || cycle == 5'd5
-                                         || cycle == 5'd6 || cycle == 5'd16));
+                                         || cycle == 5'd6 || cycle == 5'd17));
   assign stage1_enable  = boundary
                         | (!measuring && cycle >= 5'd2 && cycle <= 5'd7)
                         | (measuring && cycle == 5'd2);
   assign stage2_enable  = boundary
                         | (!measuring && cycle >= 5'd11 && cycle <= 5'd16)
-                        | (measuring && cycle >= 5'd6 && cycle <= 5'd16);
+                        | (measuring && cycle >= 5'd6 && cycle <= 5'd10);
   assign control_enable = boundary | request_edge
                         | (!measuring && cycle == 5'd7)
                         | (measuring && cycle == 5'd2)
                         | (slot == SLOT_MINUS && cycle == 5'd17);
-  assign result_enable  = cycle == 5'd17 || cycle == 5'd18;
+  // The result bank also runs while reset_n is low, so that TEST and CAL_AVG reach the
+  // first boundary after reset, where a controller built with no warm-up starts its run.
+  assign result_enable  = cycle == 5'd17 || cycle == 5'd18 || (measuring && boundary) || !reset_n;
+  assign fine_enable        = measuring && cycle >= 5'd11 && cycle != 5'd18;
+  assign calibration_enable = measuring && cycle == 5'd18;
 
-  sigstep_clkgate phase_gate   (.CLK(CLK), .GATE(phase_enable),   .GCLK(phase_clock));
-  sigstep_clkgate stage1_gate  (.CLK(CLK), .GATE(stage1_enable),  .GCLK(stage1_clock));
-  sigstep_clkgate stage2_gate  (.CLK(CLK), .GATE(stage2_enable),  .GCLK(stage2_clock));
-  sigstep_clkgate control_gate (.CLK(CLK), .GATE(control_enable), .GCLK(control_clock));
-  sigstep_clkgate result_gate  (.CLK(CLK), .GATE(result_enable),  .GCLK(result_clock));
+  sigstep_clkgate phase_gate       (.CLK(CLK), .GATE(phase_enable),       .GCLK(phase_clock));
+  sigstep_clkgate stage1_gate      (.CLK(CLK), .GATE(stage1_enable),      .GCLK(stage1_clock));
+  sigstep_clkgate stage2_gate      (.CLK(CLK), .GATE(stage2_enable),      .GCLK(stage2_clock));
+  sigstep_clkgate control_gate     (.CLK(CLK), .GATE(control_enable),     .GCLK(control_clock));
+  sigstep_clkgate result_gate      (.CLK(CLK), .GATE(result_enable),      .GCLK(result_clock));
+  sigstep_clkgate fine_gate        (.CLK(CLK), .GATE(fine_enable),        .GCLK(fine_clock));
+  sigstep_clkgate calibration_gate (.CLK(CLK), .GATE(calibration_enable), .GCLK(calibration_clock));
 
   // phase outputs, clocked in the cycles before they change
   always_ff @(posedge phase_clock or negedge reset_n)
@@ -138,7 +177,7 @@ module sigstep_ctrl (
       AMP     <= cycle_next >= 5'd3 && cycle_next <= 5'd5;
       S2_TRK  <= cycle_next >= 5'd3 && cycle_next <= 5'd5;
       ORST    <= !(cycle_next >= 5'd3 && cycle_next <= 5'd6);
-      CMP2_EN <= cycle_next >= 5'd6 && cycle_next <= 5'd16;
+      CMP2_EN <= cycle_next >= 5'd6 && cycle_next <= 5'd17;
     end else begin
       S1_SMP  <= cycle_next <= 5'd1;
       S1_RST  <= 1'b0;
@@ -171,38 +210,47 @@ module sigstep_ctrl (
       S1_LO[stage1_index] <= CMP1;
     end
 
-  // stage-2 SAR and majority vote
+  // stage-2 SAR
+  // A conversion switches the steps down to 1 q and keeps its sixth decision in last. A
+  // measurement goes on to the 0.5 q and 0.25 q steps, whose bits sit in a bank of their
+  // own with the votes, so that they take no clock edges in a conversion.
   logic       last;
+  logic [2:0] coarse_index;
+  logic [4:0] coarse_hi;
+  logic [4:0] coarse_lo;
+  logic [1:0] fine_hi;
+  logic [1:0] fine_lo;
   logic [2:0] votes;
-  logic [2:0] stage2_index;
+  logic [1:0] overlap;
   logic [5:0] stage2_code;
-  logic [6:0] half_code;
+  logic [7:0] quarter_code;
 
-  assign stage2_index = measuring ? 3'(5'd11 - cycle) : 3'(5'd16 - cycle);
+  assign coarse_index = measuring ? 3'(5'd10 - cycle) : 3'(5'd15 - cycle);
+  assign S2_HI        = {coarse_hi, fine_hi};
+  assign S2_LO        = {coarse_lo, fine_lo};
 
   always_ff @(posedge stage2_clock or negedge reset_n)
     if (!reset_n) begin
-      S2_HI <= 6'd0;
-      S2_LO <= 6'd0;
-      last  <= 1'b0;
-      votes <= 3'd0;
+      coarse_hi <= 5'd0;
+      coarse_lo <= 5'd0;
+      last      <= 1'b0;
     end else if (boundary) begin
-      S2_HI <= 6'd0;
-      S2_LO <= 6'd0;
-      last  <= 1'b0;
-      votes <= 3'd0;
-    end else if (measuring && cycle >= 5'd12) begin
-      votes <= votes + {2'b00, CMP2};
+      coarse_hi <= 5'd0;
+      coarse_lo <= 5'd0;
+      last      <= 1'b0;
     end else if (!measuring && cycle == 5'd16) begin
       last <= CMP2;
     end else begin
-      S2_HI[stage2_index] <= !CMP2;
-      S2_LO[stage2_index] <= CMP2;
-      last                <= CMP2;
+      coarse_hi[coarse_index] <= !CMP2;
+      coarse_lo[coarse_index] <= CMP2;
     end
 
-  assign stage2_code = {S2_LO[5] & S2_LO[4], S2_LO[5] ^ S2_LO[4], S2_LO[3:1], last};
-  assign half_code   = {stage2_code, votes >= 3'd3};
+  // the two 8 q decisions weigh the same
+  assign overlap      = {S2_LO[6] & S2_LO[5], S2_LO[6] ^ S2_LO[5]};
+  assign stage2_code  = {overlap, S2_LO[4:2], last};
+
+  // held at zero in a conversion, so that the delta and table logic stay still
+  assign quarter_code = measuring ? {overlap, S2_LO[4:0], votes >= 3'd3} : 8'd0;
 
   // conversion code, D = 16 D1 + D2 - K clipped to 10 bits
   logic [10:0] code_sum;
@@ -215,18 +263,31 @@ module sigstep_ctrl (
     else if (code_sum > 11'(1023 + OFFSET_K)) conversion_code = 10'd1023;
     else                                      conversion_code = 10'(code_sum - 11'(OFFSET_K));
 
-  // delta and mapping
-  logic [6:0] plus_code;
+  // delta of a pair, in quarter counts
+  logic [7:0] plus_code;
+  logic [8:0] difference;
   logic [7:0] delta;
-  logic [6:0] delta_clipped;
   logic       end_code;
   logic       out_of_range;
 
-  assign delta         = {1'b0, plus_code} - {1'b0, half_code};
-  assign delta_clipped = delta[7] ? 7'd0 : delta[6:0];
-  assign end_code      = plus_code == 7'd0 || plus_code == 7'd95
-                      || half_code == 7'd0 || half_code == 7'd95;
-  assign out_of_range  = delta_clipped < 7'd67 || delta_clipped > 7'd80 || end_code;
+  assign difference   = {1'b0, plus_code} - {1'b0, quarter_code};
+  assign delta        = difference[8] ? 8'd0 : difference[7:0];
+  assign end_code     = plus_code == 8'd0 || plus_code == 8'd191
+                     || quarter_code == 8'd0 || quarter_code == 8'd191;
+  assign out_of_range = delta < 8'd134 || delta > 8'd160 || end_code;
+
+  // rounded mean of the run
+  logic [SUM_BITS-1:0] total;
+  logic [SUM_BITS-1:0] run_total;
+  logic [7:0]          rounded;
+  logic [7:0]          mean;
+  logic                range_seen;
+  logic                run_range;
+
+  assign run_total = (first_pair ? SUM_BITS'(0) : total) + SUM_BITS'(delta);
+  assign rounded   = 8'((run_total + SUM_BITS'(AVG_PAIRS / 2)) >> PAIR_BITS);
+  assign mean      = averaging ? rounded : run_total[7:0];
+  assign run_range = (!first_pair && range_seen) || out_of_range;
 
   // control bank
   // Each branch tests the same cycle as its term in control_enable, because a
@@ -237,27 +298,39 @@ module sigstep_ctrl (
     if (!RST_N) reset_pipe <= 2'b00;
     else        reset_pipe <= {reset_pipe[0], 1'b1};
 
+  logic [4:0] force_first;
+  logic [4:0] force_second;
+
   always_ff @(posedge control_clock or negedge reset_n)
     if (!reset_n) begin
-      slot      <= SLOT_NORMAL;
-      warmup    <= 3'd0;
-      pending   <= 1'b1;
-      test_pair <= 1'b0;
-      fresh     <= 1'b0;
-      CAL_BUSY  <= 1'b1;
-      CODE      <= 4'd0;
+      slot       <= SLOT_NORMAL;
+      warmup     <= '0;
+      pending    <= 1'b1;
+      test_pair  <= 1'b0;
+      averaging  <= 1'b0;
+      pair       <= '0;
+      fresh      <= 1'b0;
+      force_held <= 5'd0;
+      CAL_BUSY   <= 1'b1;
+      CODE       <= 4'd0;
     end else begin
       case (cycle)
         LAST_CYCLE: begin
           slot <= slot_next;
-          if (slot_next == SLOT_NORMAL && warmup != WARMUP)
-            warmup <= warmup + 3'd1;
-          if (slot_next == SLOT_PLUS) begin
+          if (slot_next == SLOT_NORMAL && warmup != WARMUP_BITS'(WARMUP))
+            warmup <= warmup + 1'b1;
+          if (starting) begin
             pending   <= 1'b0;
             test_pair <= test_sync;
+            averaging <= average_sync;
+            pair      <= '0;
             fresh     <= 1'b0;
             CAL_BUSY  <= 1'b1;
           end
+          if (continuing) pair <= pair + 1'b1;
+          // FORCE_EN and FORCE are taken only when two samples a cycle apart agree, so
+          // a word that changed at a sampling edge never reaches CODE half updated.
+          if (force_first == force_second) force_held <= force_first;
         end
 
         5'd2:
@@ -265,9 +338,7 @@ module sigstep_ctrl (
 
         5'd7:
           if (!measuring) begin
-            // FORCE is sampled without a synchroniser: CODE then has until
-            // S2_TRK falls, three cycles later, to resolve.
-            CODE  <= FORCE_EN ? FORCE : CAL;
+            CODE  <= force_held[4] ? force_held[3:0] : CAL;
             fresh <= 1'b0;
             if (fresh && !pending) CAL_BUSY <= 1'b0;
           end
@@ -285,31 +356,84 @@ module sigstep_ctrl (
     end
 
   // result bank
-  // TEST is only needed at the boundary, so its synchroniser samples at the two edges before it.
+  // TEST and CAL_AVG are only needed at the boundary, so their synchronisers sample at the
+  // two edges before it, and at the two edges of the reset release.
+  always_ff @(posedge result_clock or negedge RST_N)
+    if (!RST_N) begin
+      test_pipe    <= 2'b00;
+      average_pipe <= 2'b00;
+    end else begin
+      test_pipe    <= {test_pipe[0], TEST};
+      average_pipe <= {average_pipe[0], CAL_AVG};
+    end
+
   always_ff @(posedge result_clock or negedge reset_n)
     if (!reset_n) begin
-      test_pipe <= 2'b00;
-      plus_code <= 7'd0;
-      CAL       <= 4'd0;
-      CAL_RANGE <= 1'b0;
-      DOUT      <= 10'd0;
-      DVALID    <= 1'b0;
+      force_first  <= 5'd0;
+      force_second <= 5'd0;
+      DOUT         <= 10'd0;
+      DVALID       <= 1'b0;
     end else begin
-      test_pipe <= {test_pipe[0], TEST};
-      if (cycle == 5'd18) begin
+      force_first  <= {FORCE_EN, FORCE};
+      force_second <= force_first;
+      if (!measuring) begin
+        if (cycle == 5'd17) DOUT <= conversion_code;
+        DVALID <= cycle == 5'd17;
+      end else if (boundary) begin
         DVALID <= 1'b0;
-      end else if (!measuring) begin
-        DOUT   <= conversion_code;
+      end else if (cycle == 5'd18 && slot == SLOT_MINUS && last_pair && test_pair) begin
+        DOUT   <= {2'd0, mean[0], mean[7:1]};
         DVALID <= 1'b1;
-      end else if (slot == SLOT_PLUS) begin
-        plus_code <= half_code;
-      end else begin
-        CAL       <= caltable_code(delta_clipped);
-        CAL_RANGE <= out_of_range;
-        if (test_pair) begin
-          DOUT   <= {3'd0, delta_clipped};
-          DVALID <= 1'b1;
+      end
+    end
+
+  // fine steps and majority vote
+  // The gated clock gives this bank only cycles 11 to 17 and 19 of a measurement cycle,
+  // so the default branch takes the five votes of cycles 13 to 17.
+  always_ff @(posedge fine_clock or negedge reset_n)
+    if (!reset_n) begin
+      fine_hi <= 2'd0;
+      fine_lo <= 2'd0;
+      votes   <= 3'd0;
+    end else begin
+      case (cycle)
+        5'd11: begin
+          fine_hi[1] <= !CMP2;
+          fine_lo[1] <= CMP2;
         end
+
+        5'd12: begin
+          fine_hi[0] <= !CMP2;
+          fine_lo[0] <= CMP2;
+        end
+
+        LAST_CYCLE: begin
+          fine_hi <= 2'd0;
+          fine_lo <= 2'd0;
+          votes   <= 3'd0;
+        end
+
+        default:
+          votes <= votes + {2'b00, CMP2};
+      endcase
+    end
+
+  // calibration bank, clocked at the end of each measurement cycle
+  always_ff @(posedge calibration_clock or negedge reset_n)
+    if (!reset_n) begin
+      plus_code  <= 8'd0;
+      total      <= '0;
+      range_seen <= 1'b0;
+      CAL        <= 4'd0;
+      CAL_RANGE  <= 1'b0;
+    end else if (slot == SLOT_PLUS) begin
+      plus_code <= quarter_code;
+    end else begin
+      total      <= run_total;
+      range_seen <= run_range;
+      if (last_pair) begin
+        CAL       <= caltable_code(mean);
+        CAL_RANGE <= run_range;
       end
     end
 

@@ -12,7 +12,9 @@ ROOT = Path(__file__).resolve().parents[1]
 CONTROLLER = ["rtl/sigstep_ctrl.sv", "rtl/sigstep_clkgate.sv"]
 BENCH = ["tests/cases/ctrl_bench.sv", "tests/cases/ctrl_model.sv"]
 RESET = ["tests/cases/ctrl_reset.sv"]
-TABLE_DELTAS = range(60, 91)
+TABLE_DELTAS = range(120, 185)
+# the product build, and the one that transistor benches start from a settled operating point
+BUILDS = (("", {}), ("_settled", {"WARMUP": 0, "AVG_PAIRS": 2}))
 SHOWN_LINES = 10
 
 
@@ -93,26 +95,26 @@ def show_failures(name, text):
         print(f"{name}: {len(lines) - SHOWN_LINES} more lines in its log")
 
 
-def icarus_bench(out, table):
-    folder = out / "icarus"
+def icarus_bench(folder, table, parameters):
     folder.mkdir(parents=True, exist_ok=True)
-    run_tool(["iverilog", "-g2012", "-I", "rtl", "-s", "ctrl_bench", "-o", str(folder / "ctrl_bench.vvp"),
+    settings = [f"-Pctrl_bench.{name}={value}" for name, value in parameters.items()]
+    run_tool(["iverilog", "-g2012", "-I", "rtl", "-s", "ctrl_bench", *settings, "-o", str(folder / "ctrl_bench.vvp"),
               *BENCH, *CONTROLLER], folder / "build.log")
     return run_tool(["vvp", "-n", str(folder / "ctrl_bench.vvp"), f"+table={table}"], folder / "run.log")
 
 
-def verilator_bench(out, table):
-    folder = out / "verilator"
+def verilator_bench(folder, table, parameters):
     folder.mkdir(parents=True, exist_ok=True)
-    run_tool(["verilator", "--binary", "--timing", "-j", "2", "-Irtl", "--top-module", "ctrl_bench",
+    settings = [f"-G{name}={value}" for name, value in parameters.items()]
+    run_tool(["verilator", "--binary", "--timing", "-j", "2", "-Irtl", "--top-module", "ctrl_bench", *settings,
               "-Mdir", str(folder / "obj"), "-o", "ctrl_bench", *BENCH, *CONTROLLER], folder / "build.log")
     return run_tool([str(folder / "obj" / "ctrl_bench"), f"+table={table}"], folder / "run.log")
 
 
-def icarus_reset(out):
-    folder = out / "reset"
+def icarus_reset(folder, parameters):
     folder.mkdir(parents=True, exist_ok=True)
-    run_tool(["iverilog", "-g2012", "-I", "rtl", "-s", "ctrl_reset", "-o", str(folder / "ctrl_reset.vvp"),
+    settings = [f"-Pctrl_reset.{name}={value}" for name, value in parameters.items()]
+    run_tool(["iverilog", "-g2012", "-I", "rtl", "-s", "ctrl_reset", *settings, "-o", str(folder / "ctrl_reset.vvp"),
               *RESET, *CONTROLLER], folder / "build.log")
     return run_tool(["vvp", "-n", str(folder / "ctrl_reset.vvp")], folder / "run.log")
 
@@ -129,11 +131,14 @@ def main():
         print(f"logic_bench.py: {error}", file=sys.stderr)
         return 1
 
-    # both simulators run the same bench, and their failures add up
+    # both simulators run the same bench on both builds, and their failures add up
     failures = checks = 0
-    for name, bench in (("icarus", icarus_bench), ("verilator", verilator_bench)):
+    runs = [(f"{simulator}{suffix}", bench, parameters)
+            for suffix, parameters in BUILDS
+            for simulator, bench in (("icarus", icarus_bench), ("verilator", verilator_bench))]
+    for name, bench, parameters in runs:
         try:
-            text = bench(out, table)
+            text = bench(out / name, table, parameters)
             show_failures(name, text)
             count = read_count(text, "failures", f"{name} bench")
             done = read_count(text, "checks", f"{name} bench")
@@ -145,20 +150,25 @@ def main():
         except BenchError as error:
             errors.append(str(error))
 
-    try:
-        text = icarus_reset(out)
-        show_failures("reset", text)
-        unknowns = read_count(text, "reset_unknowns", "reset test")
-        if read_count(text, "samples", "reset test") == 0:
-            raise BenchError("reset test sampled no output")
-        print(f"reset_unknowns = {unknowns}")
-    except BenchError as error:
-        errors.append(str(error))
+    unknowns = 0
+    for suffix, parameters in BUILDS:
+        name = f"reset{suffix}"
+        try:
+            text = icarus_reset(out / name, parameters)
+            show_failures(name, text)
+            count = read_count(text, "reset_unknowns", f"{name} test")
+            if read_count(text, "samples", f"{name} test") == 0:
+                raise BenchError(f"{name} test sampled no output")
+            print(f"{name}: {count} unknown output bits")
+            unknowns += count
+        except BenchError as error:
+            errors.append(str(error))
 
     if errors:
         for error in errors:
             print(f"logic_bench.py: {error}", file=sys.stderr)
         return 1
+    print(f"reset_unknowns = {unknowns}")
     print(f"checks = {checks}")
     print(f"failures = {failures}")
     return 0

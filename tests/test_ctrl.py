@@ -38,14 +38,16 @@ def steps_file(tmp_path, steps, units, extra=""):
 
 def test_uniform_array_gives_nearest_code():
     table = caltable.codes(caltable.removed_units(uniform_steps(60), 60), 60, 1.15)
-    # 52.17 (delta / 64 - 1): 73 gives 7.34, 74 gives 8.15, 81 gives 13.9 and 88 saturates
-    assert table[64] == 0
-    assert table[65] == 1
-    assert table[73] == 7
-    assert table[74] == 8
-    assert table[81] == 14
-    assert table[88] == 15
-    assert list(table) == list(range(64, 89))
+    # 52.17 (delta / 128 - 1): 146 gives 7.34, 147 gives 7.74, 148 gives 8.15, 162 gives 13.9
+    # and 176 saturates
+    assert table[128] == 0
+    assert table[130] == 1
+    assert table[146] == 7
+    assert table[147] == 8
+    assert table[148] == 8
+    assert table[162] == 14
+    assert table[176] == 15
+    assert list(table) == list(range(128, 177))
 
 
 def test_removed_units_from_steps():
@@ -61,17 +63,17 @@ def test_short_group_moves_the_choice_up():
     steps[7] = (60 / (60 - 7.4) / (60 / 53) - 1) * 100
     removed = caltable.removed_units(steps, 60)
     assert removed[8] == pytest.approx(7.4)
-    # delta 74 wants 8.15 units: code 8 now falls 0.75 unit short, code 9 goes 0.25 over
+    # delta 148 wants 8.15 units: code 8 now falls 0.75 unit short, code 9 goes 0.25 over
     uniform = caltable.codes(caltable.removed_units(uniform_steps(60), 60), 60, 1.15)
     short = caltable.codes(removed, 60, 1.15)
-    assert uniform[74] == 8
-    assert short[74] == 9
+    assert uniform[148] == 8
+    assert short[148] == 9
 
 
 def test_larger_r0_takes_smaller_codes():
     removed = caltable.removed_units(uniform_steps(60), 60)
-    assert caltable.codes(removed, 60, 1.0)[74] == 9
-    assert caltable.codes(removed, 60, 1.3)[74] < 8
+    assert caltable.codes(removed, 60, 1.0)[148] == 9
+    assert caltable.codes(removed, 60, 1.3)[148] < 8
 
 
 def test_table_is_monotonic():

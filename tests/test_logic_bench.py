@@ -52,12 +52,12 @@ def test_expected_codes_saturate_outside_the_table():
     units = 60
     steps = [100 / (units - 1 - code) for code in range(15)]
     codes = dict(zip(logic_bench.TABLE_DELTAS, logic_bench.expected_codes(caltable, steps, units, 1.15)))
-    assert list(codes) == list(range(60, 91))
-    # 52.17 (delta / 64 - 1): 73 gives 7.34 and 74 gives 8.15
-    assert codes[73] == 7
-    assert codes[74] == 8
-    assert codes[60] == codes[63] == 0
-    assert codes[89] == codes[90] == 15
+    assert list(codes) == list(range(120, 185))
+    # 52.17 (delta / 128 - 1): 146 gives 7.34 and 148 gives 8.15
+    assert codes[146] == 7
+    assert codes[148] == 8
+    assert codes[120] == codes[127] == 0
+    assert codes[177] == codes[184] == 15
 
 
 def test_design_point_missing(tmp_path):

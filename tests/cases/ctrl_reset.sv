@@ -1,6 +1,9 @@
 `timescale 1ns/1ps
 
-module ctrl_reset;
+module ctrl_reset #(
+    parameter int WARMUP    = 4,
+    parameter int AVG_PAIRS = 8
+);
 
   localparam int CYCLES_AFTER = 400;
   localparam int SHOWN = 20;
@@ -11,6 +14,7 @@ module ctrl_reset;
   logic       TEST;
   logic       FORCE_EN;
   logic [3:0] FORCE;
+  logic       CAL_AVG;
   logic       CMP1;
   logic       CMP2;
   logic [9:0] DOUT;
@@ -27,11 +31,11 @@ module ctrl_reset;
   logic       AMP;
   logic       ORST;
   logic       S2_TRK;
-  logic [5:0] S2_HI;
-  logic [5:0] S2_LO;
+  logic [6:0] S2_HI;
+  logic [6:0] S2_LO;
   logic [3:0] CODE;
 
-  sigstep_ctrl dut (.*);
+  sigstep_ctrl #(.WARMUP(WARMUP), .AVG_PAIRS(AVG_PAIRS)) dut (.*);
 
   bit clock_running = 1'b0;
 
@@ -43,7 +47,7 @@ module ctrl_reset;
   bit sampling = 1'b0;
 
   function automatic int unknown_bits();
-    logic [53:0] outputs = {DOUT, DVALID, CAL, CAL_BUSY, CAL_RANGE, S1_SMP, S1_RST, S1_HI, S1_LO,
+    logic [55:0] outputs = {DOUT, DVALID, CAL, CAL_BUSY, CAL_RANGE, S1_SMP, S1_RST, S1_HI, S1_LO,
                             CMP1_EN, CMP2_EN, AMP, ORST, S2_TRK, S2_HI, S2_LO, CODE};
     int count = 0;
     for (int i = 0; i < $bits(outputs); i++)
@@ -97,6 +101,7 @@ module ctrl_reset;
     TEST     = 1'b0;
     FORCE_EN = 1'b0;
     FORCE    = 4'd0;
+    CAL_AVG  = 1'b0;
     CMP1     = 1'b0;
     CMP2     = 1'b0;
     #1 RST_N = 1'b0;
@@ -114,6 +119,7 @@ module ctrl_reset;
     TEST     = 1'bx;
     FORCE_EN = 1'bx;
     FORCE    = 4'bxxxx;
+    CAL_AVG  = 1'bx;
     #5 sample("in reset, inputs unknown");
     run(10);
 
@@ -122,6 +128,7 @@ module ctrl_reset;
     CAL_REQ  = 1'b0;
     TEST     = 1'b0;
     FORCE_EN = 1'b0;
+    CAL_AVG  = 1'b0;
     unknown_inputs = 1'b0;
     unknown_when_idle = 1'b1;
     run(CYCLES_AFTER);

@@ -1,6 +1,8 @@
 `timescale 1ns/1ps
 
-module ctrl_tb;
+module ctrl_tb #(
+    parameter int AVG_PAIRS = 8
+);
 
   logic       CLK = 1'b0;
   logic       RST_N;
@@ -8,6 +10,7 @@ module ctrl_tb;
   logic       TEST = 1'b0;
   logic       FORCE_EN = 1'b0;
   logic [3:0] FORCE = 4'd0;
+  logic       CAL_AVG = 1'b0;
   logic       CMP1 = 1'b0;
   logic       CMP2 = 1'b0;
   logic [9:0] DOUT;
@@ -24,11 +27,11 @@ module ctrl_tb;
   logic       AMP;
   logic       ORST;
   logic       S2_TRK;
-  logic [5:0] S2_HI;
-  logic [5:0] S2_LO;
+  logic [6:0] S2_HI;
+  logic [6:0] S2_LO;
   logic [3:0] CODE;
 
-  sigstep_ctrl dut (.*);
+  sigstep_ctrl #(.AVG_PAIRS(AVG_PAIRS)) dut (.*);
 
   always #25 CLK = ~CLK;
 
@@ -62,9 +65,9 @@ module ctrl_tb;
   endfunction
 
   function automatic real stage2_dac();
-    real steps[6] = '{0.5, 1.0, 2.0, 4.0, 8.0, 8.0};
+    real steps[7] = '{0.25, 0.5, 1.0, 2.0, 4.0, 8.0, 8.0};
     real sum = 0.0;
-    for (int i = 0; i < 6; i++) sum += steps[i] * (real'(S2_LO[i]) - real'(S2_HI[i]));
+    for (int i = 0; i < 7; i++) sum += steps[i] * (real'(S2_LO[i]) - real'(S2_HI[i]));
     return sum;
   endfunction
 
@@ -98,10 +101,11 @@ module ctrl_tb;
   int last_kind = NORMAL;
   int slots[3] = '{0, 0, 0};
   int normal_starts = 0;
-  int half_code = 0;
+  int quarter_code = 0;
   int votes = 0;
   int plus_code = 0;
   int delta_from_decisions = 0;
+  int recent_deltas[$];
   bit in_reset = 1'b1;
   logic [3:0] code_before;
 
@@ -142,7 +146,7 @@ module ctrl_tb;
           check(CMP2_EN == between(slot_cycle, 11, 16), $sformatf("CMP2_EN in cycle %0d", slot_cycle));
           if (slot_cycle <= 1) check(S1_HI == 0 && S1_LO == 0, "stage-1 bits off VCM while sampling");
           check(S1_HI[6] == 0 && S1_LO[6] == 0, "C0 moved in a conversion");
-          check(S2_HI[0] == 0 && S2_LO[0] == 0, "0.5 q bit moved in a conversion");
+          check(S2_HI[1:0] == 0 && S2_LO[1:0] == 0, "0.5 q or 0.25 q bit moved in a conversion");
           check(DVALID == (slot_cycle == 18), $sformatf("DVALID in cycle %0d", slot_cycle));
         end else begin
           check(S1_SMP == 1'b0, "S1_SMP in a measurement");
@@ -151,25 +155,31 @@ module ctrl_tb;
           check(AMP == between(slot_cycle, 3, 5), $sformatf("AMP in measurement cycle %0d", slot_cycle));
           check(S2_TRK == between(slot_cycle, 3, 5), $sformatf("S2_TRK in measurement cycle %0d", slot_cycle));
           check(ORST == !between(slot_cycle, 3, 6), $sformatf("ORST in measurement cycle %0d", slot_cycle));
-          check(CMP2_EN == between(slot_cycle, 6, 16), $sformatf("CMP2_EN in measurement cycle %0d", slot_cycle));
+          check(CMP2_EN == between(slot_cycle, 6, 17), $sformatf("CMP2_EN in measurement cycle %0d", slot_cycle));
           check(S1_HI[5:0] == 0 && S1_LO[5:0] == 0, "stage-1 binary bits moved in a measurement");
           check(S1_LO[6] == ((slot_kind == PLUS) == (slot_cycle <= 2)), $sformatf("C0 low side in cycle %0d", slot_cycle));
           check(S1_HI[6] == ((slot_kind == MINUS) == (slot_cycle <= 2)), $sformatf("C0 high side in cycle %0d", slot_cycle));
           check(CODE == 0 || slot_cycle <= 2, "measurement not at code 0");
-          if (DVALID) check(slot_kind == MINUS && slot_cycle == 18, "DVALID outside cycle 18 of D-");
+          if (DVALID) check(slot_kind == MINUS && slot_cycle == 19, "DVALID outside cycle 19 of D-");
         end
         if (S2_TRK) check(S2_HI == 0 && S2_LO == 0, "stage-2 bits off VCM while tracking");
 
-        // half-LSB code rebuilt from the decisions and the five votes
-        if (slot_kind != NORMAL && slot_cycle == 12) begin
-          half_code = 32 * (S2_LO[5] + S2_LO[4]) + 16 * S2_LO[3] + 8 * S2_LO[2] + 4 * S2_LO[1] + 2 * S2_LO[0];
+        // quarter-LSB code rebuilt from the decisions and the five votes
+        if (slot_kind != NORMAL && slot_cycle == 13) begin
+          quarter_code = 64 * (S2_LO[6] + S2_LO[5]) + 32 * S2_LO[4] + 16 * S2_LO[3] + 8 * S2_LO[2]
+                       + 4 * S2_LO[1] + 2 * S2_LO[0];
           votes = 0;
         end
-        if (slot_kind != NORMAL && between(slot_cycle, 13, 17)) votes += CMP2;
-        if (slot_kind != NORMAL && slot_cycle == 17) begin
-          half_code += votes >= 3;
-          if (slot_kind == PLUS) plus_code = half_code;
-          else delta_from_decisions = plus_code > half_code ? plus_code - half_code : 0;
+        if (slot_kind != NORMAL && between(slot_cycle, 14, 18)) votes += CMP2;
+        if (slot_kind != NORMAL && slot_cycle == 18) begin
+          quarter_code += votes >= 3;
+          if (slot_kind == PLUS) begin
+            plus_code = quarter_code;
+          end else begin
+            delta_from_decisions = plus_code > quarter_code ? plus_code - quarter_code : 0;
+            recent_deltas.push_back(delta_from_decisions);
+            if (recent_deltas.size() > AVG_PAIRS) void'(recent_deltas.pop_front());
+          end
         end
       end
       check((S1_HI & S1_LO) == 0 && (S2_HI & S2_LO) == 0, "HI and LO both set");
@@ -210,9 +220,20 @@ module ctrl_tb;
   `include "sigstep_caltable.svh"
 
   function automatic int table_code(int delta);
-    if (delta < 64) return 0;
-    if (delta > 88) return 15;
-    return int'(caltable_code(7'(delta)));
+    if (delta < 128) return 0;
+    if (delta > 176) return 15;
+    return int'(caltable_code(8'(delta)));
+  endfunction
+
+  // quarter-LSB delta from the test-mode readout
+  function automatic int read_delta(logic [9:0] value);
+    return 2 * int'(value[6:0]) + int'(value[7]);
+  endfunction
+
+  function automatic int recent_mean();
+    int sum = 0;
+    foreach (recent_deltas[i]) sum += recent_deltas[i];
+    return (sum + AVG_PAIRS / 2) / AVG_PAIRS;
   endfunction
 
   task automatic next_tracking();
@@ -255,7 +276,7 @@ module ctrl_tb;
     for (int i = 0; i < 4; i++) convert(inputs[i], ideal(inputs[i]));
     check(slots[PLUS] == 0, "measurement before the warm-up ended");
 
-    // first calibration at r = 1 reads delta 64, code 0 and out of range
+    // first calibration at r = 1 reads delta 128, code 0 and out of range
     wait_busy_low(200);
     check(slots[PLUS] == 1 && slots[MINUS] == 1, "one pair after reset");
     check(CAL == 0 && CODE == 0 && CAL_RANGE, "calibration at r = 1");
@@ -299,17 +320,17 @@ module ctrl_tb;
     ratio = 1.2;
     offset2 = -2.0;
     noise2 = 0.3;
-    delta_expected = 64.0 * 1.2;
+    delta_expected = 128.0 * 1.2;
     TEST = 1'b1;
     for (int pair = 0; pair < 8; pair++) begin
       next_dvalid(value, kind);
       while (pair == 0 && kind == NORMAL) next_dvalid(value, kind);
       check(kind == MINUS, "test strobe outside D-");
-      check(value[9:7] == 0, "delta readout high bits");
-      delta_seen = value[6:0];
+      check(value[9:8] == 0, "delta readout high bits");
+      delta_seen = read_delta(value);
       check(delta_seen == delta_from_decisions,
             $sformatf("delta %0d, decisions give %0d", delta_seen, delta_from_decisions));
-      check(delta_seen >= $floor(delta_expected) - 1 && delta_seen <= $ceil(delta_expected) + 1,
+      check(delta_seen >= $floor(delta_expected) - 2 && delta_seen <= $ceil(delta_expected) + 2,
             $sformatf("delta %0d at r = 1.2", delta_seen));
       check(CAL == table_code(delta_seen), $sformatf("code %0d for delta %0d", CAL, delta_seen));
     end
@@ -321,14 +342,48 @@ module ctrl_tb;
     wait_busy_low(100);
     check(CODE == CAL, "mapped code applied after test mode");
 
-    // D+ clipped at 95 raises the range flag with delta itself in range
+    // averaged calibration at r = 1.2 with comparator noise, CAL from the rounded mean of its pairs
+    noise2 = 0.3;
+    CAL_AVG = 1'b1;
+    pairs_before = slots[PLUS];
+    @(negedge CLK) CAL_REQ = 1'b1;
+    repeat (3) @(negedge CLK);
+    CAL_REQ = 1'b0;
+    wait_busy_low(40 * AVG_PAIRS + 100);
+    check(slots[PLUS] == pairs_before + AVG_PAIRS,
+          $sformatf("averaged run of %0d pairs", slots[PLUS] - pairs_before));
+    check(CAL == table_code(recent_mean()), $sformatf("code %0d for mean %0d", CAL, recent_mean()));
+    check(!CAL_RANGE, "range flag after an averaged run at r = 1.2");
+    check(CODE == CAL, "mapped code applied after an averaged run");
+
+    // averaged test mode, read out once a run
+    TEST = 1'b1;
+    for (int run = 0; run < 3; run++) begin
+      next_dvalid(value, kind);
+      while (run == 0 && kind == NORMAL) next_dvalid(value, kind);
+      check(kind == MINUS, "averaged test strobe outside D-");
+      check(run == 0 || slots[MINUS] == pairs_before + AVG_PAIRS,
+            $sformatf("%0d pairs between averaged readouts", slots[MINUS] - pairs_before));
+      pairs_before = slots[MINUS];
+      check(value[9:8] == 0, "mean readout high bits");
+      check(read_delta(value) == recent_mean(),
+            $sformatf("mean %0d read out, decisions give %0d", read_delta(value), recent_mean()));
+      check(CAL == table_code(recent_mean()), $sformatf("code %0d for mean %0d", CAL, recent_mean()));
+    end
+    TEST = 1'b0;
+    CAL_AVG = 1'b0;
+    noise2 = 0.0;
+    wait_busy_low(40 * AVG_PAIRS + 100);
+
+    // D+ clipped at the top code raises the range flag with delta itself in range
     ratio = 1.15;
     offset2 = 6.0;
     @(negedge CLK) CAL_REQ = 1'b1;
     repeat (3) @(negedge CLK);
     CAL_REQ = 1'b0;
     wait_busy_low(100);
-    check(CAL_RANGE && CAL == table_code(72), "range flag with a clipped D+");
+    check(CAL_RANGE && delta_from_decisions == 145 && CAL == table_code(145),
+          $sformatf("range flag %b and delta %0d with a clipped D+", CAL_RANGE, delta_from_decisions));
 
     // asynchronous reset mid-conversion
     offset2 = 0.0;

@@ -110,7 +110,7 @@ run, from file times (one thread a run, eight runs side by side), is below.
 | `make model CORNER=ss` | the Python model over 20 mismatch draws (DRAWS=N), each with its block simulations at the corner, then the worst and median SNDR, DNL, INL and residual gain error |
 | `make sweep CORNER=ss` | after `make model`, the residual gain error against r from 1.05 to 1.25, with and without noise, from the blocks of the first draw |
 | `make flow` | the controller through the kit's stock OpenROAD flow (sky130hd) into build/flow, with its violations and its slack at the slow and fast corners |
-| `make rtl`, `make gl` | the controller for co-simulation, and the routed controller as a SPICE netlist with its wiring capacitance, for the power bench |
+| `make rtl`, `make gl` | the controller for co-simulation (build/rtl/sigstep_ctrl.vvp, and for benches that start from a settled operating point sigstep_ctrl_settled.vvp with no warm-up and sigstep_ctrl_settled_pairs2.vvp with two pairs in an averaged run), and the routed controller as a SPICE netlist with its wiring capacitance, for the power bench |
 | `make ctrl-bench` | the controller against its reference model in Icarus and Verilator, and the reset test |
 | `make plots RUN=build/signoff/sigstep LABEL=...` | the datasheet's plots from one run's output |
 | `make test` | what CI runs: the unit tests, then `signoff run` on every configuration in signoff/ |
