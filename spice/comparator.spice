@@ -28,10 +28,14 @@ xresetop op clkb vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd
 * The pair's channel forms as the tail rises and pulls about 50 mV of common mode onto the
 * floating top plates, which recover unevenly behind the reference switches. An inverter on
 * the tail drives a capacitor onto each input with the opposite edge at the same moment.
-xtailbn tailb tail vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak, so tailb falls no sooner than the pair's channel forms
+* A capacitor switched over the whole supply moves the most charge for the load it adds to the
+* top plates while they track. A replica pfet on tailb follows the pair more closely, but one
+* sized for the same charge loads them about five times as much and raises r and the residue
+* amplifier's gain.
+xtailbn tailb tail vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak, so tailb falls no sooner than the pair's channel forms. At 0.42 um the error moved from ss, 110 C to ss, 0 C
 xtailbp tailb tail vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds tailb at vdda through reset
-xcancelp inp tailb sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8 $ 17 fF, cancels the pair's turn-on charge from tt to ss, 110 C
-xcanceln inn tailb sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8 $ 17 fF, cancels the pair's turn-on charge from tt to ss, 110 C
+xcancelp inp tailb sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8 $ 17 fF, 31 fC at tt, the pair's charge in its first nanosecond of evaluation
+xcanceln inn tailb sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8 $ 17 fF, 31 fC at tt, the pair's charge in its first nanosecond of evaluation
 
 * set and reset, active low
 * A weak nfet puts the trip point near 1 V, so the common-mode rise of both outputs
