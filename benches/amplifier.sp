@@ -72,7 +72,7 @@ xcmp2 tp2 tn2 low cmp2p cmp2n vdda vssa comparator
 
 .control
 save v(outp) v(outn) v(amp) v(vdda) v(xota.tail) v(xp) v(xn)
-tran 0.05n 1150n
+tran 0.05n 1150n 0 0.5n
 
 * The measured amplify phase is held for 400 ns, against 150 ns in a conversion, and the
 * final value is the mean of its last 50 ns. The output must stay inside the band through

@@ -55,7 +55,7 @@ xdac inp inn tp tn vrefp vcm vrefn trk trkb
 + cal3 cal2 cal1 cal0 vdda vssa cdac2
 xcmp tp tn clk outp outn vdda vssa comparator
 
-.tran 0.1n 2400n
+.tran 0.1n 2400n 0 1n
 
 .control
 run

@@ -5,6 +5,9 @@ sigstep converter: power-up from discharged capacitors, calibration, dc inputs b
 .include $ROOT/spice/sigstep.spice
 .include $ROOT/benches/fixture.spice
 
+* the controller as built, with its four warm-up conversions after reset
+.model ctrl_sim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sigstep_ctrl.vvp"] delay=300p
+
 * differential inputs around 0.25 V, one per conversion after calibration
 * codes 163, 413, 643, 861 (and 77, 323, 525, 963 with inputs=8), three counts beside a stage-1 decision
 * overrange=1 puts an input 8 codes past each end of full scale before an in-range one at the far end

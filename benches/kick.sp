@@ -42,7 +42,8 @@ xd1 tominus toplus m1 h1 l1 vdda vssa swdrv
 xd0 toplus tominus m0 h0 l0 vdda vssa swdrv
 
 * stage 2 at code 0, and its comparator
-xdac2 inp inn tp2 tn2 vrefp vcm vrefn trk trkb m5 m4 m3 m2 m1 m0 h5 h4 h3 h2 h1 h0 l5 l4 l3 l2 l1 l0 high high high high vdda vssa cdac2
+xdac2 inp inn tp2 tn2 vrefp vcm vrefn trk trkb m5 m4 m3 m2 m1 m0 high h5 h4 h3 h2 h1 h0 vssa l5 l4 l3 l2 l1 l0 vssa
++ high high high high vdda vssa cdac2
 xcmp2 tp2 tn2 clk2 cmp2p cmp2n vdda vssa comparator
 
 .control

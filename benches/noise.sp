@@ -122,13 +122,12 @@ alter vtrk dc = 0
 noise v(tp2,tn2) vinpsrc dec 20 1k 10g
 set amplify = "$curplot"
 
-* The stage-1 reset leaves kT/(C1 + Cp1) on each top plate, and the comparator's share
-* after the majority vote is taken as 0.16 mV.
+* The stage-1 reset leaves kT/(C1 + Cp1) on each top plate. The comparator's share is not
+* simulated here: the model adds it from the comparator deck's .noise estimate.
 let frozen_est_mv = {$frozen}.onoise_total*1e3
 let amplify_est_mv = {$amplify}.onoise_total*1e3
 let stage1_ktc_mv = $ratio*sqrt(2*boltz*($celsius+273.15)/$topplate)*1e3
-let comparator_mv = 0.16
-let total_est_mv = sqrt(frozen_est_mv^2+amplify_est_mv^2+stage1_ktc_mv^2+comparator_mv^2)
+let amplifier_ktc_est_mv = sqrt(frozen_est_mv^2+amplify_est_mv^2+stage1_ktc_mv^2)
 
 echo Noise figures are estimates from .noise, because the devices are silent in transient.
 echo transfer = $ratio
@@ -139,7 +138,7 @@ echo unit_ff = $&unit_ff
 echo frozen_est_mv = $&frozen_est_mv
 echo amplify_est_mv = $&amplify_est_mv
 echo stage1_ktc_mv = $&stage1_ktc_mv
-echo total_est_mv = $&total_est_mv
+echo amplifier_ktc_est_mv = $&amplifier_ktc_est_mv
 .endc
 
 .end

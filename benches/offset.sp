@@ -60,7 +60,7 @@ xcmp2 tp2 tn2 low cmp2p cmp2n vdda vssa comparator
 
 .control
 save v(tp2) v(tn2)
-tran 0.1n 580n
+tran 0.1n 580n 0 1n
 
 * At r = 1.25 a stage-2 count is 3.125 mV, and D+ and D- sit 20 counts out of the 24
 * that stage 2 spans, so 12.5 mV is left on each side. The comparator (7.5 mV) and noise

@@ -30,8 +30,10 @@ from one reference to the other, which puts plus one first-stage LSB on the
 residue (D+ cycle) and then minus one (D- cycle). The second stage resolves
 each to a quarter of an LSB. After its six usual comparisons it switches a
 0.5 q and then a 0.25 q step, and takes the last comparison five times under a
-majority vote. The delta D+ - D- is 128 r in quarter counts, free of the
-amplifier's and comparator's offsets. A table maps it to the code k of the
+majority vote. The delta D+ - D- is 128 r in quarter counts. The subtraction
+removes the static offsets of the amplifier and the comparator, but not a kick
+of the comparator that changes with the bottom-plate pattern, because D+ and
+D- end on opposite patterns (see the count error below). A table maps it to the code k of the
 4-bit calibration array on the second-stage top plates. Code k takes c_k units
 off a top plate of N, and c_k comes from the gain steps measured on the
 extracted array at tt. Because N, which sets the second-stage step, moves with
@@ -127,7 +129,7 @@ result after it.
    * - Output
      - In test mode
    * - DOUT[6:0]
-     - delta D+ - D- in half-LSB counts, offset-free, 64 r (67 to 80 in range),
+     - delta D+ - D- in half-LSB counts, 64 r (67 to 80 in range), whole part,
        or the mean of an averaged run
    * - DOUT[7]
      - the quarter count of the delta, as a fraction bit

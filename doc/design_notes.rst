@@ -188,6 +188,38 @@ Calibration table from the wrong N
    1.15, the calibration bench's ratio at code 0 there, and the residual is
    +0.29% at tt, +1.12% at ss and +0.09% at ff.
 
+Quarter-q step
+   One more full unit on the bridge node weighs 0.5 q, so the 0.25 q step of
+   the measurement is a half-size unit (1.34 um square) beside the 0.5 q unit,
+   with three switches of its own. The bridge grew to three parts (2.16, 1.8
+   and 1.5 um, 2.57 units), equal to the two units and about 11 fF of bridge
+   node wiring, and the last Cvd unit was trimmed to 1.75 um because the larger
+   bridge loaded ap and raised r by 0.5%. On the extracted array (model stage2
+   deck) the quarter step reads 0.249, 0.265 and 0.232 q at tt, ss and ff, and
+   64 r moved by less than 0.15% at every corner. The step drifts with the
+   capacitance corner because more of a small capacitor is perimeter. A second
+   bridge was not drawn, because it would drift about twice as much.
+
+Steps into codes 4, 8 and 12 heavy
+   The tp wiring ran over each calibration group's plate, adding 0.49 to
+   0.77 fF per unit and more in the larger groups, and each group had one
+   switch whose junction weighed more per unit in the small groups. The
+   one-unit group took off 0.925 of an average unit and the 8-unit group
+   1.014, so the steps into codes 4, 8 and 12 stood 0.3 to 0.5 points above
+   their neighbours. Each unit now has its own notched plate with the tp links
+   clear of it and one minimum switch above it (m = 1, 2, 4, 8 per group). The
+   groups take off 0.998 to 1.004 of an average unit, and the 15 steps at tt
+   run smoothly from 1.78% to 2.43% (calstep on the extracted array, N from
+   52.9 to 56.7 units).
+
+Metal spacing and enclosure after the new bus
+   Adding the quarter bus broke three rules: the calibration switches' drain
+   strap sat 0.085 um from the via pads (m2.2), the device row was still
+   placed from the dp5 bus so the new bus ran 0.05 um from the drain pads
+   (m3.2), and the bottom-plate vias at plus and minus 0.84 um fell outside
+   plates narrower than 1.8 um (m3.4). The strap moved 1.8 um up, the row
+   follows the last bus, and every bottom-plate via has a met3 patch.
+
 Converter
 ---------
 

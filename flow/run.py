@@ -28,6 +28,30 @@ class FlowError(Exception):
     pass
 
 
+def flow_inputs(makefile=ROOT / "flow/Makefile.inc"):
+    """The files that FLOW_INPUTS lists in the flow's makefile."""
+    text = Path(makefile).read_text().replace("\\\n", " ")
+    for line in text.splitlines():
+        name, separator, value = line.partition(":=")
+        if separator and name.strip() == "FLOW_INPUTS":
+            return [ROOT / word for word in value.split()]
+    raise FlowError(f"{makefile} sets no FLOW_INPUTS")
+
+
+def check_built(results, inputs):
+    """The products of an earlier run, each newer than every input of the flow."""
+    products = [Path(results) / name for name in PRODUCTS]
+    missing = [str(path) for path in products if not path.is_file() or path.stat().st_size == 0]
+    if missing:
+        raise FlowError(f"no routed block to judge ({', '.join(missing)}): run make flow first")
+    oldest = min(path.stat().st_mtime for path in products)
+    for path in inputs:
+        if not path.is_file():
+            raise FlowError(f"the flow's input {path} is missing")
+        if path.stat().st_mtime > oldest:
+            raise FlowError(f"{path} is newer than the routed block: run make flow again")
+
+
 def environment(name):
     value = os.environ.get(name, "")
     if not value:
@@ -120,26 +144,31 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--work", type=Path, default=ROOT / "build/flow",
                         help="folder of every output (default: build/flow)")
+    parser.add_argument("--built", action="store_true",
+                        help="judge the block that make flow routed, instead of routing it again")
     args = parser.parse_args(argv)
     work = args.work.resolve()
 
     try:
         work.mkdir(parents=True, exist_ok=True)
-        log = work / "flow.log"
+        log = work / ("judge.log" if args.built else "flow.log")
         log.write_text("")
         found = settings(work, log)
 
-        # a fresh run every time, so no figure comes from an earlier one
-        for name in ("RESULTS_DIR", "REPORTS_DIR", "LOG_DIR", "OBJECTS_DIR"):
-            shutil.rmtree(found[name], ignore_errors=True)
-
-        start = time.monotonic()
-        orfs(work, ["finish"], log)
-        minutes = (time.monotonic() - start) / 60
         results = Path(found["RESULTS_DIR"])
-        for name in PRODUCTS:
-            if not (results / name).is_file() or (results / name).stat().st_size == 0:
-                raise FlowError(f"the flow wrote no {results / name}")
+        minutes = None
+        if args.built:
+            check_built(results, flow_inputs())
+        else:
+            # a fresh run, so no figure comes from an earlier one
+            for name in ("RESULTS_DIR", "REPORTS_DIR", "LOG_DIR", "OBJECTS_DIR"):
+                shutil.rmtree(found[name], ignore_errors=True)
+            start = time.monotonic()
+            orfs(work, ["finish"], log)
+            minutes = (time.monotonic() - start) / 60
+            for name in PRODUCTS:
+                if not (results / name).is_file() or (results / name).stat().st_size == 0:
+                    raise FlowError(f"the flow wrote no {results / name}")
 
         route = read_route(Path(found["LOG_DIR"]) / "5_2_route.json")
 
@@ -154,7 +183,8 @@ def main(argv=None):
         print(f"flow: {error}", file=sys.stderr)
         return 1
 
-    print(f"flow_minutes = {minutes:.1f}")
+    if minutes is not None:
+        print(f"flow_minutes = {minutes:.1f}")
     for corner in CORNERS:
         for check in ("setup", "hold"):
             print(f"{check}_slack_{corner}_ns = {slacks[corner][check]:.4f}")

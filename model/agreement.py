@@ -43,15 +43,18 @@ def main():
         converter = model.Converter(parts, model.read_caltable())
         plus, minus = converter.measure()
         delta = int(plus[0] - minus[0])
+        half = delta / model.QUARTERS
     except (model.ModelError, blocks.BlockError, ScoreError, ValueError) as error:
         print(f"agreement: {error}", file=sys.stderr)
         return 1
-    print(f"transistor_delta = {measured['delta']}")
+    print(f"transistor_delta = {measured['delta']:g}")
     print(f"transistor_code = {measured['code']}")
-    print(f"model_delta = {delta}")
+    print(f"model_delta = {half:g}")
     print(f"model_code = {model.table_code(converter.table, delta)}")
     print(f"model_ratio_code0 = {converter.ratio(0):.4f}")
-    print(f"delta_difference_counts = {delta - measured['delta']}")
+    print(f"delta_difference_counts = {half - measured['delta']:g}")
+    print(f"forced_code = {measured['forced_code']}")
+    print(f"cal_kept = {measured['cal_kept']}")
     return 0
 
 

@@ -11,9 +11,10 @@ FIGURE = re.compile(r"^\s*([a-z_0-9]+)\s*=\s*(\S+)\s*$")
 # deck, and the figures that the model reads from it
 DECKS = {
     "stage2": (ROOT / "model/decks/stage2.sp", ("weight_mv", "code_step_mv")),
-    "chain": (ROOT / "model/decks/chain.sp", ("inject_mv", "offset_mv")),
+    "chain": (ROOT / "model/decks/chain.sp", ("inject_voted_mv", "offset_voted_mv", "step_p_mv", "step_n_mv",
+                                              "c0_swing_p_mv", "c0_swing_n_mv")),
     "noise": (ROOT / "benches/noise.sp",
-              ("topplate_ff", "unit_ff", "frozen_est_mv", "amplify_est_mv")),
+              ("topplate_ff", "frozen_est_mv", "amplify_est_mv", "stage1_ktc_mv")),
     "comparator": (ROOT / "model/decks/comparator.sp", ("offset1_mv", "noise1_est_mv", "noise2_est_mv")),
     "cmp_inplace": (ROOT / "benches/cmp_inplace.sp", ("offset_mv",)),
 }

@@ -23,30 +23,37 @@ import caltable  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 BOLTZMANN = 1.380649e-23
 
-# stage 1, in units of one 4 x 4 um MIM capacitor
-GROUPS = (32, 16, 8, 4, 2, 1)
-INJECTION_UNITS = 1
-FEEDBACK_UNITS = 16
-UNIT_AREA_UM2 = 16.0
-MIM_SIGMA_PCT_UM = 0.47  # the kit's MIM mismatch, sigma in % times sqrt(area in um2)
+# stage 1: the 32, 16, 8, 4, 2 and 1 unit groups, then C0
+GROUPS = 6
 HALF_REFERENCE = 0.25  # VREFP - VCM and VCM - VREFN
 
-# stage 2: steps after the first five comparisons, in q, then the half-q step
+# stage 2: steps after the first five comparisons, in q, then the half- and quarter-q steps
 STAGE2_STEPS_Q = (8, 8, 4, 2, 1)
 HALF_STEP = 5
+QUARTER_STEP = 6
 STAGE2_WEIGHTS = (16, 16, 8, 4, 2, 1)
 VOTES = 5
 OFFSET_K = 16
 CODES = 1024
 STAGE2_TOP = 47  # highest D2
-WINDOW = (67, 80)
+QUARTER_TOP = 4 * STAGE2_TOP + 3  # highest code of a measurement cycle
+QUARTERS = 2  # quarter counts in a half-LSB count
+WINDOW = (134, 160)  # 67 to 80 half counts
+AVERAGED_PAIRS = 8
+
+# A majority of five decisions moves from 0 to 1 over a slope 1.875 times that of one near
+# the threshold (5 C(4,2) / 16), so it acts as one decision with that much less noise.
+MAJORITY_SLOPE = 1.875
 
 # figures of merit
 SINE_SAMPLES = 4096
 SINE_CYCLES = 1021
 SINE_LEVEL = 0.99  # of full scale
 RAMP_PER_CODE = 128
-SPREAD_RUNS = 200
+SPREAD_RUNS = 1000
+LIMIT_PCT = 2.5
+SWEEP_RATIOS = np.round(np.arange(1.05, 1.2501, 0.002), 3)
+SWEEP_OFFSETS = 8  # stage-2 offsets across one quarter q, for every rounding of D+ and D-
 
 CALTABLE_SVH = ROOT / "rtl/sigstep_caltable.svh"
 CALTABLE_STEPS = ROOT / "rtl/cdac2_steps.txt"
@@ -59,18 +66,20 @@ class ModelError(Exception):
 @dataclass
 class Blocks:
     """What the block simulations give, at one corner and sample."""
-    stage2_weights_v: np.ndarray  # steps of 8, 8, 4, 2, 1 and 0.5 q at code 0, at the stage-2 plates
+    stage2_weights_v: np.ndarray  # steps of 8, 8, 4, 2, 1, 0.5 and 0.25 q at code 0, at the stage-2 plates
     code_gain: np.ndarray  # stage-2 step at each calibration code over that at code 0
-    injection_v: float  # C0 step of 1 LSB1 at the stage-2 plates, amplify window included
-    stage2_offset_v: float  # amplifier residual and injection at the stage-2 plates
+    injection_v: float  # C0 step of 1 LSB1 at the stage-2 plates, as the votes see it
+    stage2_offset_v: float  # amplifier residual, injection and kick at the stage-2 plates
+    stage1_steps_v: np.ndarray  # each group's step at the stage-1 top plates, both sides
+    c0_swing_v: np.ndarray  # C0 crossing from one reference to the other, at each stage-1 top plate
     topplate_f: float  # C1 + Cp1 on each stage-1 side
-    unit_f: float  # one stage-1 unit
     comparator1_offset_v: float  # added to the input before each decision (the trip point negated)
     comparator2_offset_v: float
     comparator1_noise_v: float  # estimates from .noise
     comparator2_noise_v: float
     frozen_noise_v: float  # amplifier noise frozen on Cos, at the stage-2 plates (estimate)
     amplify_noise_v: float  # noise the stage-2 plates take when tracking ends (estimate)
+    stage1_ktc_v: float  # stage-1 reset noise at the stage-2 plates
     temperature_k: float
 
     @classmethod
@@ -90,23 +99,29 @@ class Blocks:
                 raise ModelError(f"{block}: {name} is not finite")
             return values if count > 1 else values[0]
 
-        weights = np.array(one("stage2", "weight_mv", 6)) * 1e-3
+        weights = np.array(one("stage2", "weight_mv", 7)) * 1e-3
         steps = np.array(one("stage2", "code_step_mv", 16)) * 1e-3
+        stage1 = np.array([one("chain", "step_p_mv", GROUPS), one("chain", "step_n_mv", GROUPS)]) * 1e-3
+        c0 = np.array([one("chain", "c0_swing_p_mv"), one("chain", "c0_swing_n_mv")]) * 1e-3
         if np.any(weights <= 0) or np.any(steps <= 0):
             raise ModelError("a stage-2 step is not positive")
+        if np.any(stage1 <= 0) or np.any(c0 <= 0):
+            raise ModelError("a stage-1 step is not positive")
         return cls(
             stage2_weights_v=weights,
             code_gain=steps / steps[0],
-            injection_v=one("chain", "inject_mv") * 1e-3,
-            stage2_offset_v=one("chain", "offset_mv") * 1e-3,
+            injection_v=one("chain", "inject_voted_mv") * 1e-3,
+            stage2_offset_v=one("chain", "offset_voted_mv") * 1e-3,
+            stage1_steps_v=stage1,
+            c0_swing_v=c0,
             topplate_f=one("noise", "topplate_ff") * 1e-15,
-            unit_f=one("noise", "unit_ff") * 1e-15,
             comparator1_offset_v=-one("comparator", "offset1_mv") * 1e-3,
             comparator2_offset_v=-one("cmp_inplace", "offset_mv") * 1e-3,
             comparator1_noise_v=one("comparator", "noise1_est_mv") * 1e-3,
             comparator2_noise_v=one("comparator", "noise2_est_mv") * 1e-3,
             frozen_noise_v=one("noise", "frozen_est_mv") * 1e-3,
             amplify_noise_v=one("noise", "amplify_est_mv") * 1e-3,
+            stage1_ktc_v=one("noise", "stage1_ktc_mv") * 1e-3,
             temperature_k=temperature_c + 273.15,
         )
 
@@ -119,7 +134,7 @@ def read_caltable(path=CALTABLE_SVH, steps=CALTABLE_STEPS):
         raise ModelError(f"cannot read {path}: {error.strerror}") from None
     header = re.search(r"r0 = ([0-9.]+)", text.splitlines()[0] if text else "")
     entries = {int(delta): int(code) for delta, code in
-               re.findall(r"7'd(\d+): caltable_code = 4'd(\d+);", text)}
+               re.findall(r"\d+'d(\d+): caltable_code = 4'd(\d+);", text)}
     if not header or not entries:
         raise ModelError(f"{path} is not a calibration table written by rtl/caltable.py")
     measured, units = caltable.read_steps(steps)
@@ -135,39 +150,30 @@ def table_code(table, delta):
     return 0 if delta < min(table) else 15
 
 
-class Converter:
-    """One part: a mismatch draw of stage 1 on the blocks of one corner and sample."""
+def rounded_mean(deltas, axis=-1):
+    """The controller's mean of a run's quarter deltas, rounded half up."""
+    deltas = np.asarray(deltas)
+    count = deltas.shape[axis]
+    return (np.sum(deltas, axis=axis) + count // 2) // count
 
-    def __init__(self, parts, table, draw=None):
+
+class Converter:
+    """One part: the blocks of one corner and sample, with the controller's table."""
+
+    def __init__(self, parts, table):
         self.blocks = parts
         self.table = table
-        sigma = MIM_SIGMA_PCT_UM / 100 / math.sqrt(UNIT_AREA_UM2)
+        self.steps = parts.stage1_steps_v
 
-        # every unit its own draw
-        def units(count):
-            if draw is None:
-                return float(count)
-            return float(np.sum(1 + sigma * draw.standard_normal(count)))
-
-        self.groups = np.array([[units(size) for size in GROUPS] for _side in range(2)])
-        self.injection = np.array([units(INJECTION_UNITS) for _side in range(2)])
-        self.feedback = np.array([units(FEEDBACK_UNITS) for _side in range(2)])
-        self.topplate_units = parts.topplate_f / parts.unit_f
-
-        # stage-1 steps at the top plates, and the charge gain of the amplify phase
-        self.steps = HALF_REFERENCE * np.sum(self.groups / self.topplate_units, axis=0)
-        self.transfer = self.topplate_units / self.feedback
-
-        # The chain deck gives the amplify phase for C0's 1 LSB1 with nominal units, so its
-        # loss (finite gain and settling in 150 ns) is that over the ideal charge transfer.
-        ideal = 2 * HALF_REFERENCE * 2 * INJECTION_UNITS / FEEDBACK_UNITS
-        self.settled = parts.injection_v / ideal
+        # amplifier transfer from the stage-1 top plates to the stage-2 plates
+        self.transfer = parts.injection_v / np.sum(parts.c0_swing_v)
         self.code = 0
 
     @property
     def full_scale_v(self):
-        """Half the input span, from the drawn stage-1 steps (512 q)."""
-        return float(np.sum(self.steps) + self.steps[-1])
+        """Half the differential input span, from the stage-1 steps (512 q)."""
+        steps = np.sum(self.steps, axis=0)
+        return float(np.sum(steps) + steps[-1])
 
     def stage2_weights(self, code):
         return self.blocks.stage2_weights_v * self.blocks.code_gain[code]
@@ -175,15 +181,13 @@ class Converter:
     def ratio(self, code=None):
         """r: stage-2 counts of q for one stage-1 LSB, over 16."""
         code = self.code if code is None else code
-        lsb1 = self.settled * 2 * HALF_REFERENCE * np.sum(self.injection / self.feedback)
         weights = self.stage2_weights(code)
         q = np.sum(weights[:HALF_STEP]) / sum(STAGE2_STEPS_Q)
-        return lsb1 / (16 * q)
+        return self.blocks.injection_v / (16 * q)
 
     def amplify(self, top, noise):
         """Stage-2 plates after amplify and tracking, from the stage-1 top plates (two sides)."""
-        held = self.settled * (self.transfer[0] * top[0] - self.transfer[1] * top[1])
-        held = held + self.blocks.stage2_offset_v
+        held = self.transfer * (top[0] - top[1]) + self.blocks.stage2_offset_v
         if noise is not None:
             held = held + self.blocks.frozen_noise_v * noise.standard_normal(held.shape)
             held = held + self.blocks.amplify_noise_v * noise.standard_normal(held.shape)
@@ -201,7 +205,7 @@ class Converter:
         return (level + offset > 0).astype(int)
 
     def stage2(self, held, code, noise, measuring=False):
-        """D2, or Dh = 2 D2 + majority in a measurement cycle."""
+        """D2, or Q = 4 D2 + 2 h + majority in a measurement cycle."""
         weights = self.stage2_weights(code)
         offset, sigma = self.blocks.comparator2_offset_v, self.blocks.comparator2_noise_v
         level = held.copy()
@@ -213,8 +217,10 @@ class Converter:
                 level = level - (2 * bit - 1) * weights[index]
         if not measuring:
             return result
+        half = self.decide(level, offset, sigma, noise)
+        level = level - (2 * half - 1) * weights[QUARTER_STEP]
         votes = sum(self.decide(level, offset, sigma, noise) for _vote in range(VOTES))
-        return 2 * result + (votes >= (VOTES + 1) // 2)
+        return 4 * result + 2 * half + (votes > VOTES // 2)
 
     def convert(self, inputs, noise=None):
         """Codes for differential inputs in volts."""
@@ -222,33 +228,84 @@ class Converter:
         positive, negative = self.sample_noise(inputs.shape, noise)
         top = np.array([inputs / 2 + positive, -inputs / 2 + negative])
         stage1 = np.zeros(inputs.shape, dtype=int)
-        for index in range(len(GROUPS)):
+        for index in range(GROUPS):
             bit = self.decide(top[0] - top[1], self.blocks.comparator1_offset_v,
                               self.blocks.comparator1_noise_v, noise)
-            stage1 += bit << (len(GROUPS) - 1 - index)
+            stage1 += bit << (GROUPS - 1 - index)
             sign = 2 * bit - 1
-            top[0] = top[0] - sign * HALF_REFERENCE * self.groups[0, index] / self.topplate_units
-            top[1] = top[1] + sign * HALF_REFERENCE * self.groups[1, index] / self.topplate_units
+            top[0] = top[0] - sign * self.steps[0, index]
+            top[1] = top[1] + sign * self.steps[1, index]
         d2 = self.stage2(self.amplify(top, noise), self.code, noise)
         return np.clip(16 * stage1 + d2 - OFFSET_K, 0, CODES - 1)
 
     def measure(self, noise=None, runs=1):
-        """D+ and D- at code 0: C0 crosses between the references on plates reset to vcm."""
+        """Q+ and Q- at code 0: C0 crosses between the references on plates reset to vcm."""
         codes = []
         for sign in (1, -1):
             positive, negative = self.sample_noise((runs,), noise)
-            top = np.array([positive + sign * 2 * HALF_REFERENCE * self.injection[0] / self.topplate_units,
-                            negative - sign * 2 * HALF_REFERENCE * self.injection[1] / self.topplate_units])
+            top = np.array([positive + sign * self.blocks.c0_swing_v[0],
+                            negative - sign * self.blocks.c0_swing_v[1]])
             codes.append(self.stage2(self.amplify(top, noise), 0, noise, measuring=True))
         return codes[0], codes[1]
 
-    def calibrate(self, noise=None):
-        plus, minus = self.measure(noise)
-        delta = int(plus[0] - minus[0])
-        self.code = table_code(self.table, delta)
-        clipped = min(plus[0], minus[0]) == 0 or max(plus[0], minus[0]) == 2 * STAGE2_TOP + 1
-        out_of_range = not WINDOW[0] <= delta <= WINDOW[1] or clipped
-        return delta, self.code, out_of_range
+    def calibrations(self, noise=None, runs=1, pairs=1):
+        """The delta, code and range flag of each of several calibrations of so many pairs."""
+        plus, minus = self.measure(noise, runs * pairs)
+        plus, minus = plus.reshape(runs, pairs), minus.reshape(runs, pairs)
+        deltas = plus - minus
+        clipped = (np.minimum(plus, minus) == 0) | (np.maximum(plus, minus) == QUARTER_TOP)
+        out = (deltas < WINDOW[0]) | (deltas > WINDOW[1]) | clipped
+        delta = rounded_mean(np.maximum(deltas, 0))
+        codes = np.array([table_code(self.table, int(value)) for value in delta])
+        return delta, codes, np.any(out, axis=1)
+
+    def calibrate(self, noise=None, pairs=1):
+        delta, codes, out_of_range = self.calibrations(noise, 1, pairs)
+        self.code = int(codes[0])
+        return int(delta[0]), self.code, bool(out_of_range[0])
+
+    def spread(self, noise, runs, pairs=1):
+        """Residual gain error of each of so many noisy calibrations, this part's capacitors fixed."""
+        _delta, codes, _out = self.calibrations(noise, runs, pairs)
+        return np.array([(self.ratio(code) - 1) * 100 for code in codes])
+
+
+def resized(parts, ratio):
+    """The blocks with the stage-2 plate resized to give ratio r at code 0.
+
+    N follows r, so code k takes its units off a plate of N r / r0 units, as across
+    corners and draws.
+    """
+    gain = parts.code_gain
+    units = 15 * gain[15] / (gain[15] - 1)
+    removed = units * (1 - 1 / gain)
+    scale = ratio / Converter(parts, {}).ratio(0)
+    plate = units * scale
+    moved = Blocks(**{**parts.__dict__})
+    moved.code_gain = plate / (plate - removed)
+    moved.stage2_weights_v = parts.stage2_weights_v / scale
+    return moved
+
+
+def sweep_worst(parts, table, ratios=SWEEP_RATIOS, offsets=SWEEP_OFFSETS):
+    """Noiseless residual gain error over r, at every rounding that the stage-2 offset allows.
+
+    The offset is stepped across one quarter q, which takes D+ and D- through every pair of
+    roundings. Returns the worst error and its r.
+    """
+    worst, where = 0.0, None
+    for ratio in ratios:
+        moved = resized(parts, ratio)
+        quarter = moved.stage2_weights_v[QUARTER_STEP]
+        for step in range(offsets):
+            shifted = Blocks(**{**moved.__dict__})
+            shifted.stage2_offset_v = moved.stage2_offset_v + quarter * step / offsets
+            converter = Converter(shifted, table)
+            converter.calibrate()
+            error = (converter.ratio() - 1) * 100
+            if abs(error) > abs(worst):
+                worst, where = error, ratio
+    return worst, where
 
 
 # figures of merit
@@ -319,29 +376,32 @@ def temperature():
 
 
 def streams(seed):
-    """Independent generators for the capacitor draw and each noisy record."""
+    """Independent generators for each noisy record."""
     return {name: np.random.default_rng([seed, index]) for index, name in
-            enumerate(("capacitors", "calibration", "sine", "ramp", "spread"))}
+            enumerate(("calibration", "sine", "ramp", "spread", "averaged"))}
+
+
+def spread_figures(name, errors):
+    return [
+        (f"{name}_worst_pct", errors[np.argmax(np.abs(errors))], 3),
+        (f"{name}_sigma_pct", errors.std(), 3),
+        (f"{name}_beyond_pct", 100 * np.mean(np.abs(errors) > LIMIT_PCT), 2),
+    ]
 
 
 def bench(folder):
     parts = Blocks.from_figures(blocks.run(("stage2", "chain", "noise", "comparator", "cmp_inplace"), folder),
                                 temperature())
     table = read_caltable()
-    seed = seeds()
-    generator = streams(seed)
-    converter = Converter(parts, table, draw=generator["capacitors"] if seed else None)
+    generator = streams(seeds())
+    converter = Converter(parts, table)
 
     ratio0 = converter.ratio(0)
+    sweep_error, sweep_ratio = sweep_worst(parts, table)
+    two_cycle = converter.spread(generator["spread"], SPREAD_RUNS)
+    averaged = converter.spread(generator["averaged"], SPREAD_RUNS, AVERAGED_PAIRS)
     delta, code, out_of_range = converter.calibrate(generator["calibration"])
     gain_error = (converter.ratio() - 1) * 100
-
-    # the spread of the calibration over noise alone, this draw's capacitors fixed
-    spread = []
-    for _run in range(SPREAD_RUNS):
-        plus, minus = converter.measure(generator["spread"])
-        spread.append((converter.ratio(table_code(table, int(plus[0] - minus[0]))) - 1) * 100)
-    spread = np.array(spread)
 
     codes = sine(converter, generator["sine"])
     dnl, inl = linearity(ramp(converter, generator["ramp"]))
@@ -350,15 +410,20 @@ def bench(folder):
                fmt=["%d", "%.4f", "%.4f"], header="code dnl_lsb inl_lsb")
 
     noise_mv = 1e3 * math.hypot(parts.frozen_noise_v, parts.amplify_noise_v)
+    voted_mv = 1e3 * parts.comparator2_noise_v / MAJORITY_SLOPE
+    measurement_mv = math.hypot(noise_mv, 1e3 * parts.stage1_ktc_v, voted_mv)
     print("Noise terms are estimates from .noise, because the devices are silent in transient.")
     figures = [
         ("ratio_code0", ratio0, 4),
-        ("delta", delta, 0),
+        ("delta", delta / QUARTERS, 1),
+        ("delta_quarter", delta, 0),
         ("code", code, 0),
         ("cal_range", int(out_of_range), 0),
         ("gain_error_pct", gain_error, 3),
-        ("spread_worst_pct", spread[np.argmax(np.abs(spread))], 3),
-        ("spread_sigma_pct", spread.std(), 3),
+        *spread_figures("spread", two_cycle),
+        *spread_figures("averaged", averaged),
+        ("sweep_worst_pct", sweep_error, 3),
+        ("sweep_worst_ratio", sweep_ratio, 3),
         ("sndr_db", sndr_db(codes, SINE_CYCLES), 2),
         ("dnl_lsb", dnl.min(), 3),
         ("dnl_lsb", dnl.max(), 3),
@@ -367,6 +432,7 @@ def bench(folder):
         ("full_scale_mv", 2e3 * converter.full_scale_v, 1),
         ("stage2_noise_est_mv", noise_mv, 3),
         ("comparator2_noise_est_mv", 1e3 * parts.comparator2_noise_v, 3),
+        ("measurement_noise_est_mv", measurement_mv, 3),
     ]
     for name, value, places in figures:
         print(f"{name} = {value:.{places}f}")

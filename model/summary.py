@@ -11,7 +11,8 @@ import blocks  # noqa: E402
 
 # figure, the direction that is worse, and its unit
 FIGURES = (("sndr_db", "low", "dB"), ("dnl_lsb", "wide", "LSB"), ("inl_lsb", "wide", "LSB"),
-           ("gain_error_pct", "wide", "%"))
+           ("gain_error_pct", "wide", "%"), ("spread_worst_pct", "wide", "%"),
+           ("averaged_worst_pct", "wide", "%"), ("sweep_worst_pct", "wide", "%"))
 
 
 class SummaryError(Exception):
@@ -50,7 +51,7 @@ def summary(runs):
         per_draw = [worst(figures[name], worse) for _run, figures in runs]
         typical = statistics.median(per_draw if worse == "low" else [abs(value) for value in per_draw])
         label = "median" if worse == "low" else "median of |worst|"
-        lines.append(f"  {name:16s} worst {worst(per_draw, worse):8.3f} {unit:4s}{label} {typical:.3f} {unit}")
+        lines.append(f"  {name:18s} worst {worst(per_draw, worse):8.3f} {unit:4s}{label} {typical:.3f} {unit}")
     return lines
 
 

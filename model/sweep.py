@@ -1,9 +1,11 @@
 #!/usr/bin/env python3
-"""Residual gain error after calibration against the ratio r, with noise, from one model run.
+"""Residual gain error after calibration against the ratio r, noiseless and with noise, from one model run.
 
-The blocks of one run (its stage2, chain, noise, comparator and cmp_inplace logs) are
-read back, and r is moved by resizing the stage-2 top plate: N scales with r, so code k
-takes its measured units off a plate of N r / r0 units, as across corners and draws.
+The blocks of one run (its stage2, chain, noise, comparator and cmp_inplace logs) are read
+back, and r is moved by resizing the stage-2 top plate: N scales with r, so code k takes its
+measured units off a plate of N r / r0 units, as across corners and draws. The noiseless
+figure is the worse of every rounding of D+ and D- that the stage-2 offset allows. The noisy
+ones are the spread of so many calibrations in the two-cycle and the averaged mode.
 """
 import argparse
 import sys
@@ -18,7 +20,9 @@ import blocks  # noqa: E402
 import corner_args  # noqa: E402
 import sigstep_model as model  # noqa: E402
 
-LIMIT_PCT = 2.5
+LIMIT_PCT = model.LIMIT_PCT
+HEADER = ("ratio quiet_worst_pct two_cycle_mean_pct two_cycle_sigma_pct two_cycle_worst_pct two_cycle_beyond_pct "
+          "averaged_sigma_pct averaged_worst_pct averaged_beyond_pct")
 
 
 def read_run(folder, temperature_c):
@@ -31,32 +35,17 @@ def read_run(folder, temperature_c):
     return model.Blocks.from_figures(figures, temperature_c)
 
 
-def resized(parts, ratio):
-    """The blocks with the stage-2 plate resized to give ratio r at code 0."""
-    gain = parts.code_gain
-    units = 15 * gain[15] / (gain[15] - 1)
-    removed = units * (1 - 1 / gain)
-    converter = model.Converter(parts, {})
-    scale = ratio / converter.ratio(0)
-    plate = units * scale
-    moved = model.Blocks(**{**parts.__dict__})
-    moved.code_gain = plate / (plate - removed)
-    moved.stage2_weights_v = parts.stage2_weights_v / scale
-    return moved
-
-
 def sweep(parts, table, ratios, runs, seed):
     rows = []
     for ratio in ratios:
-        converter = model.Converter(resized(parts, ratio), table)
-        plus, minus = converter.measure()
-        quiet = (converter.ratio(model.table_code(table, int(plus[0] - minus[0]))) - 1) * 100
+        quiet, _where = model.sweep_worst(parts, table, ratios=[ratio])
+        converter = model.Converter(model.resized(parts, ratio), table)
         noise = np.random.default_rng([seed, int(round(ratio * 1000))])
-        plus, minus = converter.measure(noise, runs=runs)
-        errors = np.array([(converter.ratio(model.table_code(table, int(delta))) - 1) * 100
-                           for delta in plus - minus])
-        rows.append((ratio, quiet, errors.mean(), errors.std(), errors[np.argmax(np.abs(errors))],
-                     100 * np.mean(np.abs(errors) > LIMIT_PCT)))
+        two_cycle = converter.spread(noise, runs)
+        averaged = converter.spread(noise, runs, model.AVERAGED_PAIRS)
+        rows.append((ratio, quiet, two_cycle.mean(), two_cycle.std(), two_cycle[np.argmax(np.abs(two_cycle))],
+                     100 * np.mean(np.abs(two_cycle) > LIMIT_PCT), averaged.std(),
+                     averaged[np.argmax(np.abs(averaged))], 100 * np.mean(np.abs(averaged) > LIMIT_PCT)))
     return rows
 
 
@@ -64,7 +53,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("folder", help="one model run's folder (OUT/spec/model/CORNER or CORNER_sample_N)")
     parser.add_argument("--corner", required=True, choices=corner_args.CORNERS, help="the run's corner")
-    parser.add_argument("--runs", type=int, default=1000, help="noisy calibrations at each r")
+    parser.add_argument("--runs", type=int, default=1000, help="noisy calibrations at each r in each mode")
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("-o", "--output", type=Path, help="table file, for the plots")
     args = parser.parse_args(argv)
@@ -72,13 +61,13 @@ def main(argv=None):
         parser.error("--runs must be at least 1")
     try:
         parts = read_run(args.folder, corner_args.corner_temperature(args.corner))
-        rows = sweep(parts, model.read_caltable(), np.round(np.arange(1.05, 1.2501, 0.005), 3),
-                     args.runs, args.seed)
+        rows = sweep(parts, model.read_caltable(), model.SWEEP_RATIOS, args.runs, args.seed)
     except (model.ModelError, blocks.BlockError, ValueError) as error:
         print(f"sweep: {error}", file=sys.stderr)
         return 1
-    header = "ratio quiet_pct mean_pct sigma_pct worst_pct beyond_limit_pct"
-    lines = [header] + [" ".join(f"{value:.3f}" for value in row) for row in rows]
+    lines = [HEADER] + [" ".join(f"{value:.3f}" for value in row) for row in rows]
+    worst = max(rows, key=lambda row: abs(row[1]))
+    lines.append(f"# noiseless worst {worst[1]:+.3f}% at r = {worst[0]:.3f}, at both roundings")
     if args.output:
         args.output.parent.mkdir(parents=True, exist_ok=True)
         args.output.write_text("\n".join(lines) + "\n")

@@ -8,7 +8,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "signoff/sigstep.toml"
-BLOCK_BENCHES = ["calstep", "stability", "amplifier", "calibration"]
+BLOCK_BENCHES = ["calstep", "stability", "amplifier", "calibration", "kick"]
 
 # name, process, vdd, temp, res and cap, benches, what the crossing stands for
 CROSSINGS = [

@@ -82,13 +82,11 @@ def spectrum(draws, out, label):
 def residual(draws, out, label):
     run = draws[0][0]
     parts = sweep.read_run(run, corner_args.corner_temperature("ss"))
-    rows = np.array(sweep.sweep(parts, model.read_caltable(), np.round(np.arange(1.05, 1.2501, 0.005), 3),
-                                1000, 1))
+    rows = np.array(sweep.sweep(parts, model.read_caltable(), model.SWEEP_RATIOS, 1000, 1))
     figure, axes = plt.subplots(figsize=SIZE)
-    axes.plot(rows[:, 0], rows[:, 1], "o-", markersize=3, linewidth=0.8, label="noiseless")
-    axes.errorbar(rows[:, 0], rows[:, 2], yerr=rows[:, 3], fmt="s", markersize=3, linewidth=0.8,
-                  label="with noise, mean and sigma")
-    axes.plot(rows[:, 0], rows[:, 4], "x", markersize=4, label="with noise, worst of 1000")
+    axes.plot(rows[:, 0], rows[:, 1], "-", linewidth=0.8, label="noiseless, worse rounding")
+    axes.plot(rows[:, 0], rows[:, 4], "x", markersize=3, label="two-cycle, worst of 1000")
+    axes.plot(rows[:, 0], rows[:, 7], "o", markersize=2, label="eight pairs, worst of 1000")
     for limit in (sweep.LIMIT_PCT, -sweep.LIMIT_PCT):
         axes.axhline(limit, color="red", linewidth=0.8)
     axes.set_xlabel("gain ratio r at code 0")

@@ -15,9 +15,10 @@ from waveform import ScoreError, clock_period, falling_edges, read_table, rising
 
 DATA = "testmode.txt"
 DOUT = [f"dout{bit}" for bit in range(6, -1, -1)]
+FRACTION = "dout7"  # the quarter count, half of one half-LSB count
 CAL = [f"cal{bit}" for bit in range(3, -1, -1)]
 CODE = [f"code{bit}" for bit in range(3, -1, -1)]
-COLUMNS = ["time", "clk", "test", "s2_trk", "cal_busy", "dvalid", "cal_range", "force_en"] + DOUT + CAL + CODE
+COLUMNS = ["time", "clk", "test", "s2_trk", "cal_busy", "dvalid", "cal_range", "force_en", FRACTION] + DOUT + CAL + CODE
 
 # a logic level is read only outside the middle half of the swing, where the bridge puts x
 UNDEFINED = (0.25, 0.75)
@@ -73,7 +74,7 @@ def evaluate(source, swing):
         raise ScoreError(f"dvalid rose {len(strobes)} times after the measurement, where test mode raises it once")
     ends = [edge for edge in falling_edges(times, table["dvalid"], level) if edge > strobes[0]]
     read_time = (strobes[0] + ends[0]) / 2 if ends else strobes[0] + period / 2
-    delta = word(table, DOUT, read_time, swing)
+    delta = word(table, DOUT, read_time, swing) + bit(table, FRACTION, read_time, swing) / 2
     code = word(table, CAL, read_time, swing)
     out_of_range = bit(table, "cal_range", read_time, swing)
 

@@ -29,9 +29,9 @@ actrl [ d_clk d_rst_n d_cal_req d_test d_force_en d_force3 d_force2 d_force1 d_f
 + d_s2_hi6 d_s2_hi5 d_s2_hi4 d_s2_hi3 d_s2_hi2 d_s2_hi1 d_s2_hi0
 + d_s2_lo6 d_s2_lo5 d_s2_lo4 d_s2_lo3 d_s2_lo2 d_s2_lo1 d_s2_lo0
 + d_code3 d_code2 d_code1 d_code0 ] ctrl_sim
-* output delay near the clock-to-output time of a sky130_fd_sc_hd flop
-.model ctrl_sim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sigstep_ctrl.vvp"]
-+ delay=300p
+* The d_cosim model ctrl_sim is defined by each deck, because the decks that start from an
+* operating point run a build with no warm-up conversions (make rtl builds both). Its delay of
+* 300 ps is near the clock-to-output time of a sky130_fd_sc_hd flop.
 
 * outputs
 aout [ d_dout9 d_dout8 d_dout7 d_dout6 d_dout5 d_dout4 d_dout3 d_dout2 d_dout1 d_dout0 d_dvalid

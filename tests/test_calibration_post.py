@@ -9,6 +9,8 @@ import calibration_post as post  # noqa: E402
 PERIOD = 50e-9
 SWING = 1.8
 PLUS_END, MINUS_END, BUSY_END, CONVERTED_END = 1000e-9, 2000e-9, 2400e-9, 2600e-9
+PLUS_BITS = [1, 1, 0, 0, 1, 0, 1, 1, 1, 0, 1, 1]
+MINUS_BITS = [0, 0, 1, 1, 0, 1, 0, 0, 0, 1, 0, 0]
 
 
 def decisions_to_levels(end, bits):
@@ -24,24 +26,25 @@ def walk(start, unit, weights, signs):
     return levels
 
 
-def table(plus=0.080, minus=-0.070, unit=0.0046875, unit_code0=None, signs=(-1, 1, -1, 1, -1, 1),
-          plus_bits=None, minus_bits=None, code=5, heavy_first=1.0):
-    plus_bits = plus_bits or [1, 1, 0, 0, 1, 0, 1, 1, 0, 1, 1]
-    minus_bits = minus_bits or [0, 0, 1, 1, 0, 1, 0, 0, 1, 0, 0]
+def table(plus=0.080, minus=-0.070, unit=0.0046875, unit_code0=None, signs=(-1, 1, -1, 1, -1, 1, -1),
+          plus_bits=None, minus_bits=None, code=5, heavy_first=1.0, cycles=None):
+    """A calibration run: measurement cycles (end, top level, decisions), then one conversion."""
     unit_code0 = unit if unit_code0 is None else unit_code0
-    changes = sorted(decisions_to_levels(PLUS_END, plus_bits) + decisions_to_levels(MINUS_END, minus_bits))
-    measurement = (8 * heavy_first, 8, 4, 2, 1, 0.5)
+    if cycles is None:
+        cycles = [(PLUS_END, plus, plus_bits or PLUS_BITS, 1), (MINUS_END, minus, minus_bits or MINUS_BITS, -1)]
+    busy_end = cycles[-1][0] + 400e-9
+    converted_end = busy_end + 200e-9
+    changes = sorted(sum((decisions_to_levels(end, bits) for end, _top, bits, _sign in cycles), []))
+    measurement = (8 * heavy_first, 8, 4, 2, 1, 0.5, 0.25)
     conversion = (8 * heavy_first, 8, 4, 2, 1)
-    windows = [
-        (PLUS_END, walk(plus, unit_code0, measurement, signs)),
-        (MINUS_END, walk(minus, unit_code0, measurement, [-sign for sign in signs])),
-        (CONVERTED_END, walk(0.020, unit, conversion, signs)),
-    ]
+    windows = [(end, walk(top, unit_code0, measurement, [sign * each for each in signs]))
+               for end, top, _bits, sign in cycles]
+    windows.append((converted_end, walk(0.020, unit, conversion, signs)))
     rows = []
     step = 1e-9
-    for index in range(int(3000e-9 / step)):
+    for index in range(int((converted_end + 600e-9) / step)):
         time = index * step
-        top = plus
+        top = cycles[0][1]
         for end, levels in windows:
             if time >= end - 3 * PERIOD:
                 steps_taken = max(0, min(len(levels) - 1, int((time - end - 5e-9) // PERIOD)))
@@ -56,11 +59,11 @@ def table(plus=0.080, minus=-0.070, unit=0.0046875, unit_code0=None, signs=(-1, 
             "clk": SWING if (time % PERIOD) < PERIOD / 2 else 0.0,
             "s2_trk": SWING if tracking else 0.0,
             "cmp2": SWING * level,
-            "cal_busy": SWING if time < BUSY_END else 0.0,
+            "cal_busy": SWING if time < busy_end else 0.0,
             "top2": top,
         }
         for bit in range(4):
-            row[f"cal{bit}"] = SWING if (code >> bit) & 1 and time >= BUSY_END else 0.0
+            row[f"cal{bit}"] = SWING if (code >> bit) & 1 and time >= busy_end else 0.0
         rows.append(row)
     names = post.COLUMNS
     return "\n".join([" ".join(names)] + [" ".join(f"{row[name]:.7e}" for name in names) for row in rows]) + "\n"
@@ -101,7 +104,7 @@ def test_ratio_at_code0_apart_from_applied_code(tmp_path, capsys):
 
 
 def test_steps_of_either_sign(tmp_path, capsys):
-    assert post.main([str(write(tmp_path, signs=(1, -1, 1, 1, -1, -1)))]) == 0
+    assert post.main([str(write(tmp_path, signs=(1, -1, 1, 1, -1, -1, 1)))]) == 0
     assert figures(capsys)["gain_error_pct"] == pytest.approx(0.0, abs=0.01)
 
 
@@ -117,9 +120,48 @@ def test_heavy_group_moves_ratio_by_its_share(tmp_path, capsys):
 
 
 def test_delta_from_decisions(tmp_path, capsys):
-    # D+ = 2 (16 + 16 + 2) + 1 = 69, D- = 2 (8 + 4 + 1) + 0 = 26
+    # Q+ = 4 (16 + 16 + 2) + 2 + 1 = 139 (votes 1 1 0 1 1), Q- = 4 (8 + 4 + 1) + 0 + 0 = 52
     assert post.main([str(write(tmp_path))]) == 0
-    assert figures(capsys)["delta"] == 69 - 26
+    result = figures(capsys)
+    assert result["delta_quarter"] == 139 - 52
+    assert result["delta"] == pytest.approx((139 - 52) / 2)
+
+
+def test_count_error_against_ratio(tmp_path, capsys):
+    # r = 1 puts 64 r at 64, and the decisions read 43.5 half counts
+    assert post.main([str(write(tmp_path))]) == 0
+    assert figures(capsys)["count_error"] == pytest.approx(43.5 - 64, abs=1e-3)
+
+
+def test_minority_votes_lose(tmp_path, capsys):
+    # two of five votes high: the quarter bit is 0, so Q+ falls by one
+    bits = PLUS_BITS[:7] + [1, 0, 0, 1, 0]
+    assert post.main([str(write(tmp_path, plus_bits=bits))]) == 0
+    assert figures(capsys)["delta_quarter"] == 138 - 52
+
+
+def test_two_pairs_rounded_mean(tmp_path, capsys):
+    # pair deltas 87 and 84: the mean 85.5 rounds up to 86, as the controller's (sum + 1) / 2
+    low = [1, 1, 0, 0, 1, 0, 0, 0, 0, 0, 0, 0]
+    cycles = [(1000e-9, 0.080, PLUS_BITS, 1), (2000e-9, -0.070, MINUS_BITS, -1),
+              (3000e-9, 0.080, low, 1), (4000e-9, -0.070, MINUS_BITS, -1)]
+    (tmp_path / "calibration.txt").write_text(table(cycles=cycles))
+    assert post.main([str(tmp_path), "--pairs", "2"]) == 0
+    result = figures(capsys)
+    assert result["pairs"] == 2
+    assert result["delta_quarter"] == 86
+    assert result["ratio_code0"] == pytest.approx(1.0, abs=1e-4)
+
+
+def test_too_few_cycles_for_pairs_fail(tmp_path, capsys):
+    assert post.main([str(write(tmp_path)), "--pairs", "2"]) == 1
+    assert "fewer than 4" in capsys.readouterr().err
+
+
+def test_rounded_mean_both_orders():
+    assert post.rounded_mean([87, 84]) == post.rounded_mean([84, 87]) == 86
+    assert post.rounded_mean([150, 151, 151, 150]) == 151
+    assert post.rounded_mean([150, 150, 150, 151]) == 150
 
 
 def test_swapped_measurement_cycles_fail(tmp_path, capsys):

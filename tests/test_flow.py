@@ -1,5 +1,6 @@
 import importlib.util
 import json
+import os
 from pathlib import Path
 
 import pytest
@@ -103,3 +104,45 @@ def test_unreadable_metrics_fail(tmp_path):
         run.read_route(path)
     with pytest.raises(run.FlowError, match="cannot read"):
         run.read_route(tmp_path / "absent.json")
+
+
+# judging a block that make flow routed
+
+def products(folder, age):
+    for name in run.PRODUCTS:
+        path = folder / name
+        path.write_text("x")
+        os.utime(path, (age, age))
+
+
+def test_built_block_newer_than_inputs(tmp_path):
+    source = tmp_path / "config.mk"
+    source.write_text("x")
+    os.utime(source, (1000, 1000))
+    products(tmp_path, 2000)
+    run.check_built(tmp_path, [source])
+
+
+def test_input_newer_than_built_block_fails(tmp_path):
+    source = tmp_path / "config.mk"
+    source.write_text("x")
+    os.utime(source, (3000, 3000))
+    products(tmp_path, 2000)
+    with pytest.raises(run.FlowError, match="newer than the routed block"):
+        run.check_built(tmp_path, [source])
+
+
+def test_missing_product_fails(tmp_path):
+    products(tmp_path, 2000)
+    (tmp_path / "6_final.spef").unlink()
+    with pytest.raises(run.FlowError, match="run make flow first"):
+        run.check_built(tmp_path, [])
+
+
+def test_inputs_read_from_the_makefile(tmp_path):
+    makefile = tmp_path / "Makefile.inc"
+    makefile.write_text("FLOW_INPUTS := flow/config.mk \\\n\tflow/run.py\nOTHER := x\n")
+    assert [path.name for path in run.flow_inputs(makefile)] == ["config.mk", "run.py"]
+    makefile.write_text("OTHER := x\n")
+    with pytest.raises(run.FlowError, match="no FLOW_INPUTS"):
+        run.flow_inputs(makefile)

@@ -13,27 +13,31 @@ model = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(model)
 
 
-def parts(ratio, units=60.0):
-    """Ideal blocks whose stage 2 gives the ratio r at code 0."""
-    q = model.HALF_REFERENCE * 2 * 2 / model.FEEDBACK_UNITS / (16 * ratio)
+def parts(ratio, units=60.0, noise_v=0.0, offset_v=0.0):
+    """Ideal blocks whose stage 2 gives the ratio r at code 0: LSB1 of 15.625 mV, gain 4."""
+    injection = 0.0625
+    q = injection / (16 * ratio)
+    steps = model.HALF_REFERENCE * np.array([32, 16, 8, 4, 2, 1]) / 64
     return model.Blocks(
-        stage2_weights_v=q * np.array([8, 8, 4, 2, 1, 0.5]),
+        stage2_weights_v=q * np.array([8, 8, 4, 2, 1, 0.5, 0.25]),
         code_gain=np.array([units / (units - code) for code in range(16)]),
-        injection_v=0.0625,
-        stage2_offset_v=0.0,
+        injection_v=injection,
+        stage2_offset_v=offset_v,
+        stage1_steps_v=np.array([steps, steps]),
+        c0_swing_v=np.array([0.5 / 64, 0.5 / 64]),
         topplate_f=66 * 34.4e-15,
-        unit_f=34.4e-15,
         comparator1_offset_v=0.0,
         comparator2_offset_v=0.0,
         comparator1_noise_v=0.0,
         comparator2_noise_v=0.0,
-        frozen_noise_v=0.0,
+        frozen_noise_v=noise_v,
         amplify_noise_v=0.0,
+        stage1_ktc_v=0.0,
         temperature_k=300.0,
     )
 
 
-TABLE = {delta: min(15, max(0, round(52 * (delta / 64 - 1)))) for delta in range(64, 89)}
+TABLE = {delta: min(15, max(0, round(52 * (delta / 128 - 1)))) for delta in range(128, 177)}
 
 
 # figures of merit
@@ -76,11 +80,18 @@ def test_ramp_with_a_wide_code_in_either_place():
 
 # the measurement
 
-@pytest.mark.parametrize("ratio, delta", [(1.10, 70), (1.15, 73), (1.20, 76), (1.05, 67), (1.25, 80)])
-def test_known_gain_gives_its_delta(ratio, delta):
+@pytest.mark.parametrize("ratio, delta", [(1.10, 141), (1.15, 147), (1.20, 154), (1.05, 134), (1.25, 160)])
+def test_known_gain_gives_its_quarter_delta(ratio, delta):
     converter = model.Converter(parts(ratio), TABLE)
     plus, minus = converter.measure()
     assert abs(int(plus[0] - minus[0]) - delta) <= 1
+
+
+def test_quarter_delta_resolves_half_a_count():
+    # 128 r of 147.2 and 147.8 differ by one quarter count once the offset is the same
+    low = model.Converter(parts(147.2 / 128, offset_v=1e-4), TABLE).measure()
+    high = model.Converter(parts(147.8 / 128, offset_v=1e-4), TABLE).measure()
+    assert int(high[0][0] - high[1][0]) - int(low[0][0] - low[1][0]) == 1
 
 
 def test_gain_error_in_both_signs_moves_the_code_both_ways():
@@ -90,6 +101,53 @@ def test_gain_error_in_both_signs_moves_the_code_both_ways():
     assert low_code < 7 < high_code
     assert abs(low.ratio() - 1) < 0.025
     assert abs(high.ratio() - 1) < 0.025
+
+
+def test_offset_takes_the_delta_through_both_roundings():
+    ratio = 147.5 / 128
+    quarter = parts(ratio).stage2_weights_v[model.QUARTER_STEP]
+    deltas = set()
+    for step in range(8):
+        plus, minus = model.Converter(parts(ratio, offset_v=quarter * step / 8), TABLE).measure()
+        deltas.add(int(plus[0] - minus[0]))
+    assert deltas == {147, 148}
+
+
+def test_sweep_reports_the_worse_rounding():
+    ratio = 147.5 / 128
+    worst, where = model.sweep_worst(parts(1.15), TABLE, ratios=[ratio])
+    errors = []
+    for delta in (147, 148):
+        moved = model.resized(parts(1.15), ratio)
+        errors.append((model.Converter(moved, TABLE).ratio(TABLE[delta]) - 1) * 100)
+    assert where == ratio
+    assert worst == pytest.approx(max(errors, key=abs), abs=1e-6)
+
+
+def test_averaged_mode_narrows_the_spread():
+    converter = model.Converter(parts(1.15, noise_v=0.6e-3), TABLE)
+    two_cycle = converter.spread(np.random.default_rng(1), 400)
+    averaged = converter.spread(np.random.default_rng(1), 400, pairs=8)
+    assert averaged.std() < 0.6 * two_cycle.std()
+
+
+def test_noiseless_pairs_read_alike():
+    converter = model.Converter(parts(1.15), TABLE)
+    delta, _codes, _out = converter.calibrations(None, runs=3, pairs=8)
+    single, _code, _out = converter.calibrate()
+    assert list(delta) == [single] * 3
+
+
+def test_one_pair_out_of_range_flags_the_run():
+    converter = model.Converter(parts(1.30), TABLE)
+    _delta, _code, out_of_range = converter.calibrate(pairs=8)
+    assert out_of_range
+
+
+def test_rounded_mean_half_up_in_either_order():
+    assert model.rounded_mean([147, 148]) == model.rounded_mean([148, 147]) == 148
+    assert model.rounded_mean([147, 147, 148, 147]) == 147
+    assert list(model.rounded_mean(np.array([[150, 151], [151, 151]]))) == [151, 151]
 
 
 def test_ideal_converter_codes_follow_the_input():
@@ -103,7 +161,7 @@ def test_ideal_converter_codes_follow_the_input():
 # garbled input
 
 def test_missing_block_figure_fails():
-    figures = {"stage2": {"weight_mv": [27.0] * 5, "code_step_mv": [27.0] * 16}}
+    figures = {"stage2": {"weight_mv": [27.0] * 6, "code_step_mv": [27.0] * 16}}
     with pytest.raises(model.ModelError):
         model.Blocks.from_figures(figures, 27.0)
 
@@ -122,7 +180,10 @@ def test_garbled_table_fails(tmp_path):
     path.write_text("// not a table\n")
     with pytest.raises(model.ModelError):
         model.read_caltable(path)
-    lines = model.CALTABLE_SVH.read_text().replace("7'd70: caltable_code = 4'd4;", "7'd70: caltable_code = 4'd9;")
+    text = model.CALTABLE_SVH.read_text()
+    entry = next(line for line in text.splitlines() if "8'd140:" in line)
+    wrong = (int(entry.rsplit("4'd", 1)[1].rstrip(";")) + 5) % 16
+    lines = text.replace(entry, f"    8'd140: caltable_code = 4'd{wrong};")
     path.write_text(lines)
     with pytest.raises(model.ModelError):
         model.read_caltable(path)
@@ -130,7 +191,7 @@ def test_garbled_table_fails(tmp_path):
 
 def test_committed_table_reads():
     table = model.read_caltable()
-    assert sorted(table) == list(range(64, 89))
+    assert sorted(table) == list(range(128, 177))
 
 
 # the summary of make model
@@ -152,7 +213,8 @@ def test_summary_of_two_draws(tmp_path):
         run = tmp_path / f"ss_sample_{index}"
         run.mkdir()
         run.joinpath("command.log").write_text(
-            f"sndr_db = {sndr}\ndnl_lsb = {dnl}\ninl_lsb = 0.1\ngain_error_pct = 1.0\n")
+            f"sndr_db = {sndr}\ndnl_lsb = {dnl}\ninl_lsb = 0.1\ngain_error_pct = 1.0\n"
+            "spread_worst_pct = 2.1\naveraged_worst_pct = 1.2\nsweep_worst_pct = -1.4\n")
     lines = summary.summary(summary.draws(tmp_path, "ss"))
     assert "58.000" in lines[1] and "median 59.000" in lines[1]
     assert "-0.500" in lines[2]

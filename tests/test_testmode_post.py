@@ -15,7 +15,7 @@ FORCE_EN_RISE, BUSY_END, END = 2450e-9, 2750e-9, 2850e-9
 DOUT = ["dout6", "dout5", "dout4", "dout3", "dout2", "dout1", "dout0"]
 CAL = ["cal3", "cal2", "cal1", "cal0"]
 CODE = ["code3", "code2", "code1", "code0"]
-COLUMNS = ["time", "clk", "test", "s2_trk", "cal_busy", "dvalid", "cal_range", "force_en"] + DOUT + CAL + CODE
+COLUMNS = ["time", "clk", "test", "s2_trk", "cal_busy", "dvalid", "cal_range", "force_en", "dout7"] + DOUT + CAL + CODE
 
 
 def bits(value, width):
@@ -40,9 +40,10 @@ def rows(delta=73, code=7, force=13, cal_range=0, strobe=STROBE, code_after=None
             "cal_range": SWING * cal_range if time >= STROBE[0] else 0.0,
             "force_en": SWING if time >= force_en_rise else 0.0,
         }
-        shown = delta if time >= STROBE[0] else 0
-        for name, level in zip(DOUT, bits(shown, 7)):
+        shown = round(2 * delta) if time >= STROBE[0] else 0
+        for name, level in zip(DOUT, bits(shown >> 1, 7)):
             row[name] = SWING * level
+        row["dout7"] = SWING * (shown & 1)
         mapped = code if time < BUSY_END else code_after
         for name, level in zip(CAL, bits(mapped if time >= STROBE[0] else 0, 4)):
             row[name] = SWING * level
@@ -66,6 +67,13 @@ def text(table_rows, names=None, garble=None):
 def write(tmp_path, table_rows, **kwargs):
     (tmp_path / post.DATA).write_text(text(table_rows, **kwargs))
     return tmp_path
+
+
+def test_quarter_read_as_half_a_count(tmp_path):
+    figures = post.evaluate(write(tmp_path, rows(delta=73.5, code=7)), SWING)
+    assert figures["delta"] == 73.5
+    lower = post.evaluate(write(tmp_path, rows(delta=73, code=7)), SWING)
+    assert lower["delta"] == 73
 
 
 def test_known_delta_and_code(tmp_path):

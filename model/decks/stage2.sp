@@ -88,7 +88,7 @@ xcmp tp tn clk outp outn vdda vssa comparator
 
 .control
 save v(tp) v(tn)
-tran 0.1n 2700n
+tran 0.1n 2700n 0 1n
 let top = v(tp) - v(tn)
 
 * bit steps at code 0, in mV at the top plates: 8, 8, 4, 2, 1, 0.5 and 0.25 q
