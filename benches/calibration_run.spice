@@ -19,8 +19,10 @@ xadc vdda vssa vddd vssd vinp vinn vrefp vcm vrefn ibias clk rst_n
 + dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 dvalid
 + cal3 cal2 cal1 cal0 cal_busy cal_range sigstep
 
-* klu: about twice as fast as sparse on this deck, and no .noise runs here
-.option klu
+* klu: about twice as fast as sparse on this deck, and no .noise runs here. The default
+* reltol of 1e-3 leaves half a millivolt on the held plates, which moved the delta by a whole
+* count at ff, 1.62 V, 110 C, so the deck runs at 1e-4.
+.option klu reltol=1e-4
 
 .control
 set wr_singlescale

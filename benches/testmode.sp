@@ -40,7 +40,8 @@ xadc vdda vssa vddd vssd vinp vinn vrefp vcm vrefn ibias clk rst_n
 + dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 dvalid
 + cal3 cal2 cal1 cal0 cal_busy cal_range sigstep
 
-.option klu
+* reltol of 1e-4, as the calibration bench, for the decisions near a level
+.option klu reltol=1e-4
 
 * The run stops 80 ns after cycle 7 of the first conversion after the pair, where CODE
 * takes FORCE, so that the forced code and CAL can both be read.

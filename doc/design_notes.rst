@@ -220,6 +220,28 @@ Metal spacing and enclosure after the new bus
    plates narrower than 1.8 um (m3.4). The strap moved 1.8 um up, the row
    follows the last bus, and every bottom-plate via has a met3 patch.
 
+Kick left in the delta
+   The pair's turn-on charge kicks the floating stage-2 plates and recovers
+   unevenly through the bottom-plate switches, so it depends on the pattern,
+   and D+ and D- end on opposite patterns. The kick bench holds comparator 2
+   on the drawn cdac2 in the two final patterns at r = 1.15 (quarter unit at
+   vcm), bisects each trip point and prints the delta error in half counts.
+   Without cancellation it reads -0.19 to -0.78. With the 17 fF MIM on the
+   tail inverter it reads -0.04 at tt, +0.07 at ss, -0.11 at ff, +0.17 at ss,
+   1.62 V, 110 C, -0.13 at ff, 1.62 V, 110 C, -0.10 at ff, 1.98 V, 0 C and
+   +0.09 at ss, 1.98 V, 0 C (signoff sim kick). Replica pfets with their gate
+   on the input and their channel on the tail inverter (16/0.7 um, the MIM
+   removed) followed the kick better, -0.12 to +0.10, but their channel sits
+   on the plates while they track: q fell 7.5% to 14%, r at tt rose from 1.150
+   to 1.298 (64 r = 83, past the window) and the amplifier gain to 4.267.
+   A smaller replica moves too little charge, and a weaker or longer inverter
+   nfet, a split capacitor with a delayed half, or a trigger from a sense
+   replica left 0.14 to 0.15 at the worst point. What remains is timing: the
+   capacitor and any replica release their charge as a step while the pair's
+   charge ramps, early at ss and 110 C and late at ff. The capacitor stays,
+   because it moves the most charge for the load it puts on the tracking
+   plates, and the kick_residue row holds the worst point within 0.25 count.
+
 Converter
 ---------
 
@@ -281,6 +303,31 @@ Simulation time
    about 160 s, so the converter, calibration and power decks run on KLU. None
    of them runs .noise, which KLU breaks. The buffers of the switch drivers were
    also removed, because the largest gate they drive is about 12 fF.
+
+Benches that start from their operating point
+   A calibration run of 7.6 us took about seven minutes of CPU on the CI
+   machine, and CI needs 46 of them with the draws at ff. The calibration,
+   averaged-calibration, test-mode and power decks now start from the DC
+   operating point with the supplies, references and bias settled, and run a
+   controller built with no warm-up conversions (make rtl builds it beside the
+   product's). Before the quarter count the 3.1 us calibration deck read delta
+   73, code 7 and -0.27% at tt, where the 7.6 us deck in the CI of commit
+   571ad07 read 73, 7 and -0.28%. The converter bench keeps the cold
+   start from discharged capacitors at every corner. Decks whose figures are
+   settled voltages (stage2, chain, calstep, offset, amplifier) take a larger
+   maximum time step, checked against the old one: calstep's steps moved by
+   less than 0.002 points, the offset by 0.02 mV and the settling time by
+   0.03 ns. The comparator's bisections keep their 20 ps step, because at
+   0.2 ns the in-place offset of a draw moved from -0.18 to -4.98 mV.
+
+Decisions near a level at a 2 ns step
+   The kick bench found that a 2 ns maximum step moves both of its trip
+   points by about 3 mV, and the half-count calibration deck at ff read delta
+   75 at a 2 ns step and 76 at 0.25 ns, with decision 6 of D+ only 0.05 q
+   from its level. The quarter-count deck at ff reads delta 76.0 and count
+   error -0.38 at 2 ns, -0.37 at 1 ns and -0.40 at 0.25 ns, with the same
+   decisions in every case, so it keeps the 2 ns step, which takes 2.8 CPU
+   minutes a run against 5.5 at 0.25 ns.
 
 Controller power over its budget line
    On the kit's cell netlists, which carry no junction or wiring capacitance,
@@ -367,6 +414,29 @@ Model delta apart from the transistors
    At ff the model's r of 1.193 equals the calibration bench's 1.194, and
    the transistors read 75 for 64 r = 76.4 because of what is left of the
    comparator's kick, which the model does not carry.
+
+C0 step of the model found
+   The 0.43% between the chain deck's C0 step and the calibration bench's
+   was the comparator. The chain deck held comparator 2 in reset, while the
+   measurement clocks it twelve times on the held plates, and each decision
+   takes a little of the differential charge. With comparator 2 clocked in
+   cycles 6 to 17 as the controller runs it, and the plates read just before
+   each of the five votes, the chain deck gives 62.33 mV at tt against
+   62.65 mV 15 ns after tracking ends, and the calibration bench's node
+   voltages give 62.38 mV. The model takes the voted figure, so it carries
+   the kick, and the agreement bench reads 0.5 count at tt.
+
+Stage 1 from the chain deck
+   The model drew stage 1 from the MIM's typed mismatch with numpy, so its
+   draw n was not SPICE draw n. The chain deck now also steps C0 up and
+   across, then the 32-unit group up and each smaller group down, as a
+   conversion takes them, on the simulated cdac1 with its comparator and the
+   amplifier's inputs as load, while stage 2 votes. The model builds its
+   stage-1 steps and the injection from these, and the amplifier's transfer
+   from the injection over C0's swing. The steps of a side differ by up to
+   1.3% for the small groups, because the plates sit away from vcm as in a
+   conversion, while the two sides' sum stays within 0.05% of steps taken
+   from vcm.
 
 Residual gain error against r, with noise
    model/sweep.py reads the blocks of one model draw at ss (``make model

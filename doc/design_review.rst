@@ -257,3 +257,87 @@ layout, with the final design.
      - Counted in total_uw. Measured as the charge pushed into CLK, it reads
        4.0 uW at tt for the routed controller.
      - power, tests/test_power.py
+
+Review of the built specification
+---------------------------------
+
+The built design was read again by two reviewers, one on the analog blocks and
+benches and one on the model, logic, flow and power bench, working by hand
+from the clean-clone CI of the built specification. Each case below was then
+checked with the run named beside it and fixed at its cause. The cases on power,
+the flow and start-up (R22, R23, R27 to R30, R32) are taken up with the rate
+setting and are not listed here yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R19
+     - The comparator's kick changes sign between D+ and D-, so the
+       subtraction doubles what the 17 fF cancellation leaves. At ff the node
+       voltages gave 64 r = 76.4 and the decisions delta 75.
+     - serious
+     - The kick bench measures the delta error that the kick leaves at the
+       measurement's final bottom-plate patterns: within 0.17 count at tt, ss,
+       ff and four crossings, so the cancellation stays (design notes). The
+       count error of the calibration bench, delta less 64 r, is a row at
+       every corner and in 20 draws at ff. The ff case itself came mostly
+       from rounding: with the quarter count the ff calibration reads 76.0
+       for 64 r = 76.4, and the same deck with its time step cut from 2 ns to
+       0.25 ns takes the same decisions.
+     - count_error, count_error_mismatch_ff, gain_residual_mismatch_ff,
+       kick_residue (ss, 1.62 V, 110 C), make crossings
+   * - R20
+     - One count of delta is 1/64 of the final gain at every delta. On the
+       extracted steps, 64 r = 79.05 read as 80 leaves -2.70% with no noise,
+       and the model's sweep scored one rounding only.
+     - serious
+     - A 0.25 q step in cdac2 (a half-size unit behind the bridge) and five
+       votes at the quarter, so the delta is 128 r in quarter counts. The
+       calibration groups were evened out on the drawn array. The model's
+       sweep scores every rounding that the stage-2 offset allows.
+     - sweep_residual (model, 20 draws at ss), gain_residual rows, make sweep
+   * - R21
+     - The model drew stage 1 from typed constants, so its draw n was not
+       SPICE draw n and a cdac1 netlist slip would not move the dnl row.
+     - serious
+     - The chain deck steps every stage-1 group and C0 on the simulated
+       cdac1 and prints the steps at the top plates, and the model builds
+       stage 1 and the injection from them. The typed MIM sigma is gone.
+     - dnl, sndr (model), tests/test_model.py
+   * - R24
+     - FORCE and FORCE_EN were registered at cycle 7 without a synchroniser,
+       so a change at that edge could apply a mixed code for a conversion.
+     - minor
+     - Both are sampled at the ends of cycles 17 and 18 and taken at the
+       boundary only when the two samples agree.
+     - logic_bench, with a case that moves the pins across every edge
+   * - R25
+     - The test-mode deck printed forced_code and cal_kept, which no row held.
+     - minor
+     - Rows on both, from the agreement bench's test-mode run at every
+       corner.
+     - forced_code, cal_kept
+   * - R26
+     - benches/noise.sp typed the comparator's share (0.16 mV) into the
+       estimate that the pending list called an estimate from .noise.
+     - minor
+     - The noise bench prints the amplifier and kT/C terms alone. The model
+       adds the comparator's .noise estimate after the majority vote and
+       prints the total as measurement_noise_est_mv.
+     - noise bench, model
+   * - R31
+     - The averaged mode gains from noise alone, so without noise every pair
+       reads alike and its worst is the two-cycle one. A count-error limit of
+       one half count still admits -2.78%.
+     - serious
+     - The averaged residual is a model figure with its noise terms, and two
+       pairs at tt on transistors check the handshake. The count-error rows
+       hold 0.75 half count.
+     - averaged_residual (model), averaged_pairs and averaged_code
+       (transistors), count_error, logic_bench

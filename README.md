@@ -4,9 +4,10 @@ sigstep is a 10-bit, 1 MS/s two-step SAR analog-to-digital converter in SKY130 f
 voltage and temperature telemetry. A 6-bit first stage samples on the top plate of a MIM
 capacitor DAC, a folded-cascode amplifier passes four times its residue to a split
 second-stage DAC, and a second SAR resolves the rest with one bit of overlap. The converter
-measures its own inter-stage gain in two conversion cycles and trims the second-stage
-reference with a 4-bit capacitor array, so the tester needs no code histogram. A production
-test mode reads the measurement out.
+measures its own inter-stage gain in two conversion cycles, to a quarter of a half-LSB count,
+and trims the second-stage reference with a 4-bit capacitor array, so the tester needs no code
+histogram. An averaged mode (CAL_AVG) repeats the measurement eight times and maps the mean.
+A production test mode reads the measurement out.
 
 ```
                                  ┌────── Cf, 16 units a side ──────┐
@@ -20,8 +21,8 @@ VINP, VINN ─[TG]─ cdac1 ─[amp]─ summing ─ Cos ─ ota ─────�
 ```
 
 cdac2 is drawn (layout/cdac2.py) and every bench that holds it simulates its extraction. The
-other blocks are simulated from their schematic netlists, and the kit's logic cells from
-their extracted layouts. The controller goes through the kit's stock OpenROAD flow, and the
+other blocks (cdac1, the comparator, the amplifier, bias and switch drivers) are simulated
+from their schematic netlists, and the kit's logic cells from their extracted layouts. The controller goes through the kit's stock OpenROAD flow, and the
 power bench simulates it as routed.
 
 ![cdac2 as drawn, both sides mirrored about the vertical axis](doc/cdac2_layout.png)
