@@ -181,7 +181,7 @@ Operating range
 Electrical characteristics
 --------------------------
 
-Figures come from the clean-clone CI run of commit 571ad07 (``signoff run
+Figures come from the clean-clone CI run of commit 1e24416 (``signoff run
 signoff/sigstep.toml``), at the corners tt (1.8 V, 27 C), ss (1.62 V, 0 C,
 resistors and capacitors high) and ff (1.98 V, 110 C, low). "Extracted" means
 cdac2 extracted from its layout with the other blocks from their schematics,
@@ -200,56 +200,56 @@ model on block simulations made at the corner in the same run.
      - Source
    * - Residual gain error after calibration (delta, code)
      - within 2.5%
-     - -0.28% (73, 7)
-     - +0.50% (71, 5)
-     - +1.77% (75, 8)
+     - +0.54% (73.5, 7)
+     - -0.93% (71.5, 6)
+     - +1.10% (76.0, 9)
      - extracted
    * - Same at ss, 1.62 V, 110 C
      - within 2.5%
      -
-     - +0.14% (71, 5)
+     - +0.72% (70.5, 5)
      -
      - extracted
    * - Residual gain error, 20 mismatch draws
      - within 2.5%
-     - -0.49% to -0.10%
+     - -1.05% to +1.11%
      -
-     -
+     - -0.84% to +1.32%
      - extracted
    * - Gain ratio r at code 0
      - 1.05 to 1.25 (plan)
      - 1.146
-     - 1.109
-     - 1.194
+     - 1.110
+     - 1.192
      - extracted
    * - Calibration step, 15 steps, monotonic
      - 1.5% to 3.0%
-     - 1.77% to 2.76%
-     - 1.83% to 2.80%
-     - 1.68% to 2.71%
+     - 1.78% to 2.43%
+     - 1.85% to 2.55%
+     - 1.70% to 2.29%
      - extracted
    * - Amplifier settling to 0.5%
      - at most 120 ns
-     - 72.3 ns
-     - 84.5 ns (105.6 ns at 110 C)
-     - 72.9 ns
+     - 71.9 ns
+     - 84.0 ns (105.1 ns at 110 C)
+     - 72.6 ns
      - extracted
    * - Amplifier closed-loop gain
      - 4.05 to 4.17
      - 4.143
      - 4.132
-     - 4.155
+     - 4.154
      - extracted
    * - Phase margin, differential, amplify and reset
      - at least 60 deg
      - 89.5 and 93.2 deg
-     - 95.3 and 96.8 deg
-     - 87.4 and 90.8 deg
+     - 95.2 and 96.8 deg
+     - 87.3 and 90.8 deg
      - extracted
    * - Phase margin, common mode, amplify and reset
      - at least 60 deg
      - 73.2 and 83.3 deg
-     - 76.3 and 89.9 deg
+     - 76.2 and 89.9 deg
      - 72.8 and 81.7 deg
      - extracted
    * - Amplifier DC gain, unity-gain bandwidth
@@ -266,20 +266,20 @@ model on block simulations made at the corner in the same run.
      - extracted
    * - Amplifier offset at the stage-2 input, 20 draws, mean less and plus 3 sigma
      - within 7.5 mV
-     - -4.73 and +4.53 mV
+     - -4.70 and +4.51 mV
      -
      -
      - extracted
    * - Stage-2 comparator offset in place, 20 draws, sigma
      - at most 2.5 mV
-     - 2.10 mV
+     - 1.43 mV
      -
      -
      - extracted
    * - Code error after calibration, four DC inputs
      - within 1.0 LSB (tt), 1.5 LSB
      - -0.52 to +0.61 LSB
-     - -0.55 to +0.59 LSB
+     - -0.55 to +0.60 LSB
      - -0.55 to +0.21 LSB
      - extracted
    * - Same with inputs past full scale, ss, 1.62 V, 110 C
@@ -297,30 +297,42 @@ model on block simulations made at the corner in the same run.
    * - SNDR, coherent sine at -0.09 dBFS, 4096 samples, 20 draws
      - at least 57 dB (59 dB stretch)
      -
-     - 60.03 dB worst, 60.88 dB median
+     - 60.49 dB worst, 60.88 dB median
      -
      - model
    * - DNL, 20 draws
      - within 0.7 LSB
      -
-     - -0.38 to +0.44 LSB
+     - -0.21 to +0.37 LSB
      -
      - model
    * - INL, 20 draws
      -
      -
-     - -0.25 to +0.31 LSB
+     - -0.27 to +0.24 LSB
      -
      - model
-   * - Delta code of the model less that of the transistors
+   * - Delta code of the model less that of the transistors (half-LSB counts)
      - within 2 counts
-     - 0 (73 and 73)
-     - 0 (71 and 71)
-     - +2 (77 and 75)
+     - 0 (73.5 and 73.5)
+     - 0 (71.5 and 71.5)
+     - +0.5 (76.5 and 76.0)
      - model, extracted
+   * - Count error of the calibration, delta less 64 r from node voltages
+     - within 0.75 count
+     - +0.13
+     - +0.44
+     - -0.29 (-0.70 to +0.15 in 20 draws)
+     - extracted
+   * - Residual of 1000 noisy calibrations of each of 20 draws, two-cycle and eight pairs
+     - within 2.5% (eight pairs)
+     -
+     - -3.61% to +3.87%, and -1.56% to +1.45%
+     -
+     - model
    * - Power at 1 MS/s
      - at most 250 uW
-     - 241.8 uW
+     - 243.9 uW
      -
      -
      - extracted, routed
@@ -331,20 +343,23 @@ model on block simulations made at the corner in the same run.
      -
      - extracted
 
-The power at tt is 181.65 uW for the analog core with its switch drivers,
-56.13 uW for the routed controller and 3.99 uW for its clock pin. Measurement
-noise a code at the stage-2 input is estimated from .noise at 0.55, 0.48 and
-0.68 mV at tt, ss and ff (benches/noise.sp, an estimate because ngspice's
-devices are silent in transient), against the plan's 0.4 mV. With it the
-model's calibrations spread: over 200 noisy measurements of each ss draw the
-residual gain error has a sigma of 0.85% to 1.49%. The comparator's input
-noise is estimated at 0.17 mV at ss (model, from .noise).
+The power at tt is 181.79 uW for the analog core with its switch drivers,
+57.87 uW for the routed controller and 4.18 uW for its clock pin. Measurement
+noise a code at the stage-2 input is estimated at 0.43 to 0.47 mV in the
+model's 20 draws at ss and 0.54 mV at tt (amplifier and kT/C terms from
+benches/noise.sp, the comparator's from .noise after the five-vote majority,
+an estimate because ngspice's devices are silent in transient), against the
+plan's 0.4 mV. With it the two-cycle calibrations spread: over 1000 noisy
+calibrations of each ss draw the residual gain error has a sigma of 0.50% to
+1.08%, and up to 1.3% of them pass 2.5%. Eight pairs (CAL_AVG) keep every
+one within 2.5%. The comparator's input noise is estimated at 0.17 mV at ss
+(model, from .noise).
 
 The controller passes its reference-model bench in Icarus and Verilator with
-no failure in 1,239,474 checks and shows no unknown output after reset in
+no failure in 5,182,950 checks and shows no unknown output after reset in
 Icarus. Through the stock OpenROAD flow it routes with no violation, with a
-worst setup slack of 2.24 ns (slow corner) and hold slack of 0.12 ns (fast
-corner) under a 5% derate. The routed block holds 711 cells.
+worst setup slack of 2.02 ns (slow corner) and hold slack of 0.11 ns (fast
+corner) under a 5% derate. The routed block holds 985 cells.
 
 Curves
 ------
@@ -356,7 +371,7 @@ Curves
    :alt: output spectrum of the model's lowest-SNDR draw at ss
 
 .. image:: residual.png
-   :alt: residual gain error against r from the model sweep, with and without noise
+   :alt: residual gain error against r from the model sweep, noiseless at the worse rounding and with noise in both modes
 
 .. image:: calsteps.png
    :alt: the 15 calibration steps of the extracted cdac2 at tt, ss and ff
@@ -385,13 +400,16 @@ Design values
    * - Stage-2 unit
      - 2 x 2 um cap_mim_m3_1, also the calibration unit
    * - Stage-2 scaling capacitor Cvd
-     - 18 units a side
+     - 17 units a side and one of 1.75 um
+   * - Stage-2 bridge and fine steps
+     - bridge of 2.57 units in three parts, the 0.5 q unit and a half-size
+       0.25 q unit (1.34 um) behind it
    * - Stage-2 top plate N at code 0
-     - 52.9 units at tt, extracted (calstep), counting what removed groups leave
+     - 56.7 units at tt, extracted (calstep), counting what removed groups leave
    * - Gain ratio r at code 0
      - 1.146 at tt, extracted (calibration bench), r0 of the table
    * - Drawn cdac2
-     - 16,218 um2, both sides mirrored about one axis
+     - 17,028 um2, both sides mirrored about one axis
    * - Comparator
      - PMOS-input StrongARM with NAND latch, pair 40/0.7 um, 17 fF kick
        cancellation onto each input
@@ -402,13 +420,15 @@ Layout of cdac2
 .. image:: cdac2_layout.png
    :alt: cdac2 as drawn, both sides mirrored about the vertical axis
 
-cdac2 takes 16,218 um2, with the positive side on the right and its mirror image on
+cdac2 takes 17,028 um2, with the positive side on the right and its mirror image on
 the left, so tp and tn see the same wiring. On each side the scaling capacitor Cvd and
 the row of calibration groups sit next to the axis, beside the tracking transmission
-gates. Each calibration group has one plate under its units, with its switch beside it.
+gates. Each calibration unit has its own notched plate, clear of the tp links, with one
+minimum switch above it, and a group's plates are joined along their lower edge.
 The attenuation capacitor, a column of grounded dummies and the main array with its
 bridge form the outer block, ringed by dummies. A grounded bus runs between the
 attenuated node ap and the bottom-plate buses, so every main-array group couples to ap
-by the same amount a unit. The bottom-plate and reset switches are drawn in a row below
+by the same amount a unit. The 0.25 q half unit sits above the 0.5 q unit in the outboard
+column, beside the bridge. The bottom-plate and reset switches are drawn in a row below
 the outer block, and the control rails run along the edges. The picture is made by ``make picture``
 (layout/png.py, KLayout) from the GDS that layout/cdac2.py writes.

@@ -304,6 +304,16 @@ Simulation time
    of them runs .noise, which KLU breaks. The buffers of the switch drivers were
    also removed, because the largest gate they drive is about 12 fF.
 
+Count error of a whole count at ff, 1.62 V, 110 C
+   make crossings read delta 75.5 for 64 r = 76.8 at fast transistors,
+   1.62 V and 110 C with low passives (count error -1.32, residual +2.00%).
+   The same deck with a 0.5 ns maximum step read the same, and with reltol
+   1e-4 it read 76.5 (count error -0.34, residual -0.07%). ngspice's default
+   reltol of 1e-3 allows half a millivolt on a 0.5 V plate, more than the
+   0.25 q (0.8 mV) that the last votes resolve. The calibration and test-mode
+   decks now run at reltol 1e-4, which doubles their CPU time (5.7 minutes a
+   run at that crossing against 2.9).
+
 Benches that start from their operating point
    A calibration run of 7.6 us took about seven minutes of CPU on the CI
    machine, and CI needs 46 of them with the draws at ff. The calibration,
@@ -415,16 +425,22 @@ Model delta apart from the transistors
    the transistors read 75 for 64 r = 76.4 because of what is left of the
    comparator's kick, which the model does not carry.
 
-C0 step of the model found
-   The 0.43% between the chain deck's C0 step and the calibration bench's
-   was the comparator. The chain deck held comparator 2 in reset, while the
-   measurement clocks it twelve times on the held plates, and each decision
-   takes a little of the differential charge. With comparator 2 clocked in
-   cycles 6 to 17 as the controller runs it, and the plates read just before
-   each of the five votes, the chain deck gives 62.33 mV at tt against
-   62.65 mV 15 ns after tracking ends, and the calibration bench's node
-   voltages give 62.38 mV. The model takes the voted figure, so it carries
-   the kick, and the agreement bench reads 0.5 count at tt.
+C0 step of the model against the calibration bench
+   The chain deck held comparator 2 in reset, while the measurement clocks
+   it twelve times on the held plates. With comparator 2 clocked in cycles 6
+   to 17 as the controller runs it, the plates read just before each cycle's
+   evaluation fall by 0.06 mV when the amplifier returns to reset at cycle 7
+   and then by 0.040 mV at each evaluation, so the five votes see 62.33 mV
+   where 15 ns after tracking the plates hold 62.65 mV (tt). Without the
+   comparator clocked the plates stay at 62.59 mV. The fall per evaluation
+   is mostly numerical: it is 0.015 mV with reltol 1e-4 and 0.011 mV at a
+   0.2 ns step, against 0.040 mV at the deck's 2 ns step and reltol 1e-3. The
+   calibration bench, at reltol 1e-4, holds 62.38 mV 15 ns after tracking
+   (CI of this change, tt), so the model's voted figure lands near it, but
+   about two thirds of its fall is numerical and the cause of the rest of
+   the 0.43% between the two decks is still not found. The model takes the
+   voted figure. The deck keeps its 2 ns step for now, because at 0.2 ns it
+   takes 3.3 CPU minutes a draw against 1.2.
 
 Stage 1 from the chain deck
    The model drew stage 1 from the MIM's typed mismatch with numpy, so its
@@ -452,6 +468,19 @@ Residual gain error against r, with noise
    more than 2.5%, and over the whole sweep 1.7% do (doc/residual.png). The
    measurement noise a code is about 0.5 mV at the stage-2 plates against
    the plan's 0.4 mV, and it is listed as open in signoff/pending.
+
+Residual at one rounding only
+   The sweep above scored each r at the rounding that draw 1's offsets gave,
+   so it missed the worse one: at 64 r = 79.05 a part whose offsets round D+
+   up reads 80, takes code 12 and leaves -2.70% with no noise. With the
+   quarter count and the evened calibration steps, the sweep now steps the
+   stage-2 offset across a quarter q at each r, which takes D+ and D-
+   through every pair of roundings, and reports the worse. On draw 1 at ss
+   of the CI of commit 1e24416 the noiseless residual stays within -1.60%
+   and +1.80% (worst at r = 1.218). With noise, the two-cycle mode puts up to
+   5.3% of 1000 calibrations past 2.5% (at r = 1.086), and eight pairs
+   (CAL_AVG) none, with a worst of -2.02% and +2.23% (doc/residual.png). Over
+   the 20 draws the noiseless worst is -1.85% to +1.84% (sweep_residual).
 
 Feedback fault and the model
    The planted fault tests/faults/cf_15_units_one_side.patch leaves one

@@ -286,10 +286,11 @@ setting and are not listed here yet.
        measurement's final bottom-plate patterns: within 0.17 count at tt, ss,
        ff and four crossings, so the cancellation stays (design notes). The
        count error of the calibration bench, delta less 64 r, is a row at
-       every corner and in 20 draws at ff. The ff case itself came mostly
-       from rounding: with the quarter count the ff calibration reads 76.0
-       for 64 r = 76.4, and the same deck with its time step cut from 2 ns to
-       0.25 ns takes the same decisions.
+       every corner and in 20 draws at ff. The ff case came mostly from
+       rounding, and the calibration deck's default reltol of 1e-3 could move
+       a decision by a whole count, so the deck now runs at 1e-4. In the CI of
+       commit 1e24416 the count error reads +0.13, +0.44 and -0.29 at tt, ss
+       and ff, and -0.70 to +0.15 in 20 draws at ff.
      - count_error, count_error_mismatch_ff, gain_residual_mismatch_ff,
        kick_residue (ss, 1.62 V, 110 C), make crossings
    * - R20
