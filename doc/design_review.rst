@@ -263,8 +263,9 @@ Review of the built specification
 
 The built design was read again by two reviewers, one on the analog blocks and
 benches and one on the model, logic, flow and power bench, working by hand
-from the clean-clone CI of the built specification. Each case below was then
-checked with the run named beside it and fixed at its cause. The cases on power,
+from the clean-clone CI of the built specification. R31 comes from the review of
+the plan for the quarter-count measurement that followed. Each case below was
+then checked with the run named beside it and fixed at its cause. The cases on power,
 the flow and start-up (R22, R23, R27 to R30, R32) are taken up with the rate
 setting and are not listed here yet.
 
